@@ -1,0 +1,67 @@
+# gunradar mixer
+
+CONFIG  := signoff/gunradar_mixer.toml
+RECORD  := runs/recorded.toml
+CORNER  ?= tt
+BENCH   ?= twotone
+PYTHON  ?= python3
+BENCHES := twotone trim doppler flatness offset power noise
+
+.PHONY: test sim signoff lock recorded plots clean
+
+test:
+	$(PYTHON) -m pytest tests -q
+
+# one bench at one corner while working
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# recorded runs, committed as text with the command that made them
+recorded: runs/optable.txt runs/level.txt runs/gm.txt runs/trim_sweep.txt runs/settle.txt \
+          runs/flatness.txt runs/lo.txt runs/cpu.txt
+
+runs/optable.txt:
+	{ echo "# signoff sim $(RECORD) optable --schematic"; signoff sim $(RECORD) optable --schematic; } > $@
+
+runs/level.txt:
+	{ echo "# signoff sim $(RECORD) level --corner tt --schematic --at p_tone_dbm=-35,-30,-25,-20,-15"; \
+	  signoff sim $(RECORD) level --corner tt --schematic --at p_tone_dbm=-35,-30,-25,-20,-15; } > $@
+
+runs/gm.txt:
+	{ echo "# signoff sim $(RECORD) gm --corner tt"; signoff sim $(RECORD) gm --corner tt; } > $@
+
+runs/trim_sweep.txt:
+	{ echo "# signoff sim $(CONFIG) twotone --corner tt --at trim_code=0,1,2,3,4,5,6,7"; \
+	  signoff sim $(CONFIG) twotone --corner tt --at trim_code=0,1,2,3,4,5,6,7; } > $@
+
+runs/settle.txt:
+	{ echo "# signoff sim $(RECORD) settle --corner ss_cold (window from 20 ns)"; \
+	  signoff sim $(RECORD) settle --corner ss_cold; \
+	  echo "# signoff sim $(CONFIG) twotone --corner ss_cold (window from 30 ns)"; \
+	  signoff sim $(CONFIG) twotone --corner ss_cold; } > $@
+
+runs/flatness.txt:
+	{ echo "# signoff sim $(RECORD) flatness_pins"; signoff sim $(RECORD) flatness_pins; } > $@
+
+runs/lo.txt:
+	{ echo "# signoff sim $(RECORD) lo --schematic"; signoff sim $(RECORD) lo --schematic; } > $@
+
+# CPU seconds of each bench at one corner, one ngspice thread each
+runs/cpu.txt:
+	echo "# /usr/bin/time -f %U+%S signoff sim $(CONFIG) BENCH --corner tt, user+system seconds" > $@
+	for bench in $(BENCHES); do \
+	  /usr/bin/time -a -o $@ -f "$$bench cpu_s = %U+%S" signoff sim $(CONFIG) $$bench --corner tt > /dev/null; \
+	done
+
+# datasheet plots, from the tt two-tone of `make sim` and the recorded runs; needs matplotlib
+plots:
+	$(PYTHON) doc/plots.py build/signoff/gunradar_mixer.sim.twotone/spec/twotone/tt/twotone.dat
+
+clean:
+	rm -rf build

@@ -1,0 +1,35 @@
+gunradar mixer DSB noise figure at 1 MHz IF, an estimate from .noise at a static LO state
+.include bench/mixer.inc
+
+* LO pins held, so the quad stays in one state
+vlo_p lo_p_src 0 {vdd}
+vlo_n lo_n_src 0 0
+rlo_p lo_p_src lo_p 50
+rlo_n lo_n_src lo_n 50
+
+* 100 ohm differential source, driven from one side
+vin src_p 0 dc 0 ac 1
+rsrc_p src_p rf_p 50
+rsrc_n rf_n 0 50
+
+* circuit temperature, for the source's own noise
+btemp temp_c 0 v = temper
+
+.control
+op
+let four_kt = 4*1.380649e-23*(temp_c + 273.15)
+
+* RF noise that lands 1 MHz from the LO
+noise v(if_p, if_n) vin lin 3 2.449e9 2.451e9
+setplot noise1
+let f_static = inoise_spectrum[0]^2/(op1.four_kt*100)
+let nf_static_db = 10*log10(f_static)
+
+* White noise folded from every LO harmonic against the signal in the two
+* fundamental sidebands: F_DSB = F_static/(8/pi^2). It ignores flicker noise
+* and the input network's roll-off at the harmonics, so it is an estimate.
+let nf_dsb_db = nf_static_db + 10*log10(pi^2/8)
+echo "nf_static_db = $&nf_static_db"
+echo "nf_dsb_db = $&nf_dsb_db"
+.endc
+.end

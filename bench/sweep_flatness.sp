@@ -1,0 +1,27 @@
+gunradar mixer IF flatness referred to the RF pins and to the gates
+.include bench/mixer.inc
+
+vlo_p lo_p_src 0 {vdd}
+vlo_n lo_n_src 0 0
+rlo_p lo_p_src lo_p 50
+rlo_n lo_n_src lo_n 50
+
+vrf_p src_p 0 dc 0 ac 0.5
+vrf_n src_n 0 dc 0 ac 0.5 180
+rsrc_p src_p rf_p 50
+rsrc_n src_n rf_n 50
+
+.control
+ac lin 30 1e6 30e6
+let from_gates = db(v(if_p) - v(if_n)) - db(v(xdut.gp) - v(xdut.gn))
+let from_pins = db(v(if_p) - v(if_n)) - db(v(rf_p) - v(rf_n))
+meas ac gates_1mhz find from_gates at=1e6
+meas ac gates_30mhz find from_gates at=30e6
+meas ac pins_1mhz find from_pins at=1e6
+meas ac pins_30mhz find from_pins at=30e6
+let flatness_gates_db = gates_30mhz - gates_1mhz
+let flatness_pins_db = pins_30mhz - pins_1mhz
+echo "flatness_gates_db = $&flatness_gates_db"
+echo "flatness_pins_db = $&flatness_pins_db"
+.endc
+.end

@@ -1,0 +1,35 @@
+gunradar mixer transconductor g1 and g3 at its bias: main, aux at each code, and their sum
+.include bench/mixer.inc
+
+vlo_p lo_p_src 0 {vdd}
+vlo_n lo_n_src 0 0
+rlo_p lo_p_src lo_p 50
+rlo_n lo_n_src lo_n 50
+rsrc_p rf_p 0 50
+rsrc_n rf_n 0 50
+
+* copies of one main and one aux device, gates at the DUT's bias plus a swept offset,
+* drains at the DUT's tp, so they see the bias the core sees
+voffset offset 0 0
+bgate_main gate_main 0 v = v(xdut.vbm) + v(offset)
+bgate_aux gate_aux 0 v = v(xdut.vba) + v(offset)
+bdrain drain 0 v = v(xdut.xcore.tp)
+vsense_main drain drain_main 0
+vsense_aux drain drain_aux 0
+xmain drain_main gate_main 0 0 sky130_fd_pr__nfet_01v8 w=75 l=0.18 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54
+xaux drain_aux gate_aux 0 0 sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code 0 1 2 3 4 5 6 7
+  alterparam trim_code = $code
+  reset
+  dc voffset -0.06 0.06 0.001
+  let main = i(vsense_main)
+  let aux = i(vsense_aux)
+  wrdata gm_{$code}.dat main aux
+  destroy all
+end
+.endc
+.end

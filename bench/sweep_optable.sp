@@ -1,0 +1,34 @@
+gunradar mixer operating point: tp, quad current, IF common mode, main headroom
+.include bench/mixer.inc
+
+* LO pins held, phase a on
+vlo_p lo_p_src 0 {vdd}
+vlo_n lo_n_src 0 0
+rlo_p lo_p_src lo_p 50
+rlo_n lo_n_src lo_n 50
+
+rsrc_p rf_p 0 50
+rsrc_n rf_n 0 50
+
+.control
+op
+let tp = v(xdut.xcore.tp)
+let if_cm = (v(if_p) + v(if_n))/2
+let iq_ma = @m.xdut.xcore.xq1.msky130_fd_pr__nfet_01v8[id]*1e3
+let main_ma = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+let bleed_ma = @m.xdut.xcore.xc1.msky130_fd_pr__pfet_01v8[id]*1e3
+let main_headroom = tp - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let load_drop = {vdd} - if_cm
+let switch_vth = @m.xdut.xcore.xq1.msky130_fd_pr__nfet_01v8[vth]
+let switch_margin = switch_vth - load_drop
+echo "tp_v = $&tp"
+echo "if_cm_v = $&if_cm"
+echo "quad_ma = $&iq_ma"
+echo "main_ma = $&main_ma"
+echo "bleed_ma = $&bleed_ma"
+echo "main_headroom_v = $&main_headroom"
+echo "load_drop_v = $&load_drop"
+echo "switch_vth_v = $&switch_vth"
+echo "switch_margin_v = $&switch_margin"
+.endc
+.end

@@ -1,0 +1,45 @@
+* gunradar mixer bias: main, aux and bleed biases from the 20 uA reference
+.subckt bias vdd vss iref trim0 trim1 trim2 vbm vba vbp vbpc
+
+* reference and mirrors
+xn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode, long for mirror accuracy
+xn1 p0 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA into the pfet reference
+xp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ six 2 um units, so one unit is 3.3 uA
+
+* main replica under the replica switch
+xp1 vbm p0 vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=1 nf=81 ad=47.56 as=47.56 pd=351.8 ps=351.8 $ 162 units, 540 uA, sets 2.35 mA in the main device
+xns vbm vdd rs vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=4 ad=0.696 as=1.044 pd=5.96 ps=8.94 $ gate at vdd like the on quad switch
+xnm rs vbm vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ main device scaled by 1/4.7, large because the quad current is a small difference of two large ones
+
+* aux replica fed by the trimmed units
+xpu0 s0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
+xpu1 s1 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units
+xpu2 s2 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four units
+xps0 vba trim0_b s0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, drop well under the unit's headroom
+xps1 vba trim1_b s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xps2 vba trim2_b s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna vba vba vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.18 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 $ aux device scaled by 1/6.7, so code 4 cancels the main g3
+xnz vba zero vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ code 0 pulls vba to vss
+
+* trim decode
+xi0p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static pins, near minimum size
+xi0n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi1p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi2p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xz0p z1 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR3 pull-up stack
+xz1p z2 trim1 z1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz2p zero trim2 z2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xz0n zero trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xz1n zero trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xz2n zero trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bleed source bias
+xn2 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=21.2 l=1 nf=4 ad=3.074 as=4.611 pd=22.36 ps=33.54 $ 106 uA, 1/16 of the bleed current
+xpb bpr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ bleed bottom device scaled by 1/16
+xpr vbp vbpc bpr vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode scaled by 1/16, so the replica sees the real drop
+xn3 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=21.2 l=1 nf=4 ad=3.074 as=4.611 pd=22.36 ps=33.54 $ 106 uA
+xpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ cascode at five times its density, leaves the bottom device one overdrive
+
+.ends bias
