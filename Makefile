@@ -41,10 +41,12 @@ runs/trim_sweep.txt:
 	  signoff sim $(CONFIG) twotone --corner tt --at trim_code=0,1,2,3,4,5,6,7; } > $@
 
 runs/settle.txt:
-	{ echo "# signoff sim $(RECORD) settle --corner ss_cold (window from 20 ns)"; \
-	  signoff sim $(RECORD) settle --corner ss_cold; \
-	  echo "# signoff sim $(CONFIG) twotone --corner ss_cold (window from 30 ns)"; \
-	  signoff sim $(CONFIG) twotone --corner ss_cold; } > $@
+	{ for corner in tt ss_cold; do \
+	    echo "# signoff sim $(RECORD) settle --corner $$corner (window from 20 ns)"; \
+	    signoff sim $(RECORD) settle --corner $$corner; \
+	    echo "# signoff sim $(CONFIG) twotone --corner $$corner (window from 30 ns)"; \
+	    signoff sim $(CONFIG) twotone --corner $$corner; \
+	  done; } > $@
 
 runs/flatness.txt:
 	{ echo "# signoff sim $(RECORD) flatness_pins"; signoff sim $(RECORD) flatness_pins; } > $@

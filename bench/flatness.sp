@@ -1,11 +1,7 @@
 gunradar mixer IF flatness: 30 MHz against 1 MHz, quad held in one state
 .include bench/mixer.inc
 
-* LO pins held, so the quad stays in one state
-vlo_p lo_p_src 0 {vdd}
-vlo_n lo_n_src 0 0
-rlo_p lo_p_src lo_p 50
-rlo_n lo_n_src lo_n 50
+.include bench/lo_held.inc
 
 vrf_p src_p 0 dc 0 ac 0.5
 vrf_n src_n 0 dc 0 ac 0.5 180

@@ -1,11 +1,7 @@
 gunradar mixer DSB noise figure at 1 MHz IF, an estimate from .noise at a static LO state
 .include bench/mixer.inc
 
-* LO pins held, so the quad stays in one state
-vlo_p lo_p_src 0 {vdd}
-vlo_n lo_n_src 0 0
-rlo_p lo_p_src lo_p 50
-rlo_n lo_n_src lo_n 50
+.include bench/lo_held.inc
 
 * 100 ohm differential source, driven from one side
 vin src_p 0 dc 0 ac 1

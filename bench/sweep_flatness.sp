@@ -1,10 +1,7 @@
 gunradar mixer IF flatness referred to the RF pins and to the gates
 .include bench/mixer.inc
 
-vlo_p lo_p_src 0 {vdd}
-vlo_n lo_n_src 0 0
-rlo_p lo_p_src lo_p 50
-rlo_n lo_n_src lo_n 50
+.include bench/lo_held.inc
 
 vrf_p src_p 0 dc 0 ac 0.5
 vrf_n src_n 0 dc 0 ac 0.5 180

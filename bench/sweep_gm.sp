@@ -1,10 +1,7 @@
 gunradar mixer transconductor g1 and g3 at its bias: main, aux at each code, and their sum
 .include bench/mixer.inc
 
-vlo_p lo_p_src 0 {vdd}
-vlo_n lo_n_src 0 0
-rlo_p lo_p_src lo_p 50
-rlo_n lo_n_src lo_n 50
+.include bench/lo_held.inc
 rsrc_p rf_p 0 50
 rsrc_n rf_n 0 50
 

@@ -1,11 +1,7 @@
 gunradar mixer operating point: tp, quad current, IF common mode, main headroom
 .include bench/mixer.inc
 
-* LO pins held, phase a on
-vlo_p lo_p_src 0 {vdd}
-vlo_n lo_n_src 0 0
-rlo_p lo_p_src lo_p 50
-rlo_n lo_n_src lo_n 50
+.include bench/lo_held.inc
 
 rsrc_p rf_p 0 50
 rsrc_n rf_n 0 50

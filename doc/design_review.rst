@@ -60,8 +60,8 @@ committed. A second review of the architecture added cases C1 and C2.
    * - R7
      - Numerical floor and start-up leakage in the two-tone window.
      - breaks iip3 and trim
-     - reltol 1e-5, 1 ps step, 30 ns settling. IIP3 at ss_cold moves 0.02 dB between 20 and
-       30 ns of settling. The IM3 slope between -35 and -25 dBm is 3.23:1, 1.3 dB outside the
+     - reltol 1e-5, 1 ps step, 30 ns settling. IIP3 moves 0.15 dB at tt and 0.02 dB at
+       ss_cold between 20 and 30 ns of settling. The IM3 slope between -35 and -25 dBm is 3.23:1, 1.3 dB outside the
        1 dB check, with IIP3 falling from +5.7 to +4.6 dBm, which points at fifth-order
        distortion rather than a numerical floor (the floor would raise low-level IM3).
      - ``runs/settle.txt``, ``runs/level.txt``
@@ -79,9 +79,11 @@ committed. A second review of the architecture added cases C1 and C2.
    * - R10
      - CI time over budget.
      - CI fails to land
-     - Benches have their own settings. One bench at tt takes 1 to 100 CPU seconds
-       and a whole sign-off run about 8.5 CPU minutes.
-     - ``runs/cpu.txt``
+     - Benches have their own settings. One bench at tt takes 1 to 100 CPU seconds (the
+       trim bench's command exits 1 there because its row is missed, and its time still
+       counts). report.json gives no time per bench, so the times come from ``/usr/bin/time``
+       around ``signoff sim``. A whole CI run on two cores took 3.5 minutes.
+     - ``runs/cpu.txt``, ``runs/ci_2core.txt``
    * - R11
      - Corner closure and layout in one session.
      - schedule
