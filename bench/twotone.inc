@@ -1,5 +1,7 @@
 * two -25 dBm tones at LO+20 and LO+30 MHz, available power from the 100 ohm differential source
 .param p_tone_dbm = -25
+* the level goes through tone_dbm, because a sweep's --at must find {p_tone_dbm} in the deck
+* and ngspice refuses braces nested inside an expression
 .param tone_dbm = {p_tone_dbm}
 .param a_tone = {sqrt(8*100*1e-3*pwr(10, tone_dbm/10))}
 .param f_one = {f_lo + 20e6}

@@ -21,7 +21,8 @@ while the load drop plus the IF swing stays below it. We use 575 ohm loads at 0.
 (``runs/optable.txt``).
 
 The test level also sets a floor on the switched current. Two -25 dBm tones put a peak RF
-current of about 0.5 mA into each side, so the quad needs well over that. Bleeding therefore
+current of about 0.5 mA into each side (``runs/level.txt``, schematic at tt), so the quad
+needs well over that. Bleeding therefore
 takes 71 % of the 2.35 mA main current (1.67 mA), not 95 %.
 
 Aux bias over temperature
