@@ -7,7 +7,7 @@ BENCH   ?= twotone
 PYTHON  ?= python3
 BENCHES := twotone trim doppler flatness offset power noise
 
-.PHONY: test sim signoff lock recorded plots clean
+.PHONY: test sim signoff lock gds recorded plots clean
 
 test:
 	$(PYTHON) -m pytest tests -q
@@ -21,6 +21,13 @@ signoff:
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# drawn core, built in CI before sign-off and never committed
+gds: build/gds/mixer_core.gds
+
+build/gds/mixer_core.gds: layout/mixer_core.py
+	mkdir -p build/gds
+	klayout -b -r layout/mixer_core.py -rd output=$@
 
 # recorded runs, committed as text with the command that made them
 recorded: runs/optable.txt runs/level.txt runs/gm.txt runs/trim_sweep.txt runs/settle.txt \

@@ -31,12 +31,4 @@ xlan ga lo_a vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 p
 xlbp gb lo_b vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 xlbn gb lo_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
-* estimated wire loads, removed once the core is extracted
-cwtp tp vss 15f
-cwtn tn vss 15f
-cwga ga vss 15f
-cwgb gb vss 15f
-cwip if_p vss 5f
-cwin if_n vss 5f
-
 .ends mixer_core
