@@ -7,9 +7,9 @@ xn1 p0 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 xp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ six 2 um units, so one unit is 3.3 uA
 
 * main replica under the replica switch
-xp1 vbm p0 vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=1 nf=81 ad=47.56 as=47.56 pd=351.8 ps=351.8 $ 162 units, 540 uA, sets 2.35 mA in the main device
-xns vbm vdd rs vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=4 ad=0.696 as=1.044 pd=5.96 ps=8.94 $ gate at vdd like the on quad switch
-xnm rs vbm vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ main device scaled by 1/4.7, large because the quad current is a small difference of two large ones
+xp1 vbm p0 vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=1 nf=135 ad=39.44 as=39.44 pd=311.4 ps=311.4 $ 135 units with the diode's 2 um finger, 450 uA
+xns vbm vdd rs vss sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 nf=16 ad=2.784 as=3.132 pd=23.84 ps=26.82 $ gate at vdd like the on quad switch, wide so rs sits near tp
+xnm rs vbm vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.18 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74 $ 1/5 of the main device with its 3 um finger, so the ratio holds over process
 
 * aux replica fed by the trimmed units
 xpu0 s0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
@@ -18,7 +18,7 @@ xpu2 s2 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 
 xps0 vba trim0_b s0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, drop well under the unit's headroom
 xps1 vba trim1_b s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xps2 vba trim2_b s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna vba vba vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.18 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 $ aux device scaled by 1/6.7, so code 4 cancels the main g3
+xna vba vba vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 1/6 of the aux device with its 2 um finger, code 4 cancels the main g3
 xnz vba zero vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ code 0 pulls vba to vss
 
 * trim decode
@@ -36,10 +36,10 @@ xz1n zero trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 xz2n zero trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bleed source bias
-xn2 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=21.2 l=1 nf=4 ad=3.074 as=4.611 pd=22.36 ps=33.54 $ 106 uA, 1/16 of the bleed current
+xn2 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 100 uA, 1/16 of the bleed current, finger as the reference diode
 xpb bpr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ bleed bottom device scaled by 1/16
 xpr vbp vbpc bpr vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode scaled by 1/16, so the replica sees the real drop
-xn3 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=21.2 l=1 nf=4 ad=3.074 as=4.611 pd=22.36 ps=33.54 $ 106 uA
+xn3 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 100 uA
 xpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ cascode at five times its density, leaves the bottom device one overdrive
 
 .ends bias
