@@ -31,7 +31,7 @@ build/gds/mixer_core.gds: layout/mixer_core.py
 
 # recorded runs, committed as text with the command that made them
 recorded: runs/optable.txt runs/level.txt runs/gm.txt runs/trim_sweep.txt runs/settle.txt \
-          runs/flatness.txt runs/lo.txt runs/cpu.txt
+          runs/flatness.txt runs/lo.txt runs/cpu.txt runs/crossings.txt
 
 runs/optable.txt:
 	{ echo "# signoff sim $(RECORD) optable --schematic"; signoff sim $(RECORD) optable --schematic; } > $@
@@ -60,6 +60,13 @@ runs/flatness.txt:
 
 runs/lo.txt:
 	{ echo "# signoff sim $(RECORD) lo --schematic"; signoff sim $(RECORD) lo --schematic; } > $@
+
+CROSSINGS := ss_hot_reslow,ss_cold_reslow,ff_cold_reshigh,ff_hot_reshigh
+
+runs/crossings.txt:
+	{ echo "# signoff sim runs/crossings.toml optable flatness lo doppler twotone --corner $(CROSSINGS)"; \
+	  signoff sim runs/crossings.toml optable flatness lo doppler twotone --corner $(CROSSINGS); \
+	  echo "# exit status $$?"; } > $@
 
 # CPU seconds of each bench at one corner, one ngspice thread each
 runs/cpu.txt:

@@ -7,9 +7,14 @@ xn1 p0 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 xp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ six 2 um units, so one unit is 3.3 uA
 
 * main replica under the replica switch
-xp1 vbm p0 vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=1 nf=135 ad=39.44 as=39.44 pd=311.4 ps=311.4 $ 135 units with the diode's 2 um finger, 450 uA
-xns vbm vdd rs vss sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 nf=16 ad=2.784 as=3.132 pd=23.84 ps=26.82 $ gate at vdd like the on quad switch, wide so rs sits near tp
+* The replica switch's source (rs) must sit at tp, which is above vbm when fast and cold, so the
+* loop node d is shifted 0.3 V above vbm by a resistor with a bypass cap that keeps the loop one-pole.
+xp1 d p0 vdd vdd sky130_fd_pr__pfet_01v8 w=276 l=1 nf=138 ad=40.31 as=40.31 pd=318.3 ps=318.3 $ 138 units with the diode's 2 um finger, 460 uA
+xns d vdd rs vss sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 nf=16 ad=2.784 as=3.132 pd=23.84 ps=26.82 $ gate at vdd like the on quad switch, near its current density
 xnm rs vbm vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.18 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74 $ 1/5 of the main device with its 3 um finger, so the ratio holds over process
+xrs d vbm vss sky130_fd_pr__res_high_po w=0.35 l=28.6 $ 30 kohm level shift
+xcs d vbm sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, about ten times the load on vbm
+xnk vbm iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA through the shift
 
 * aux replica fed by the trimmed units
 xpu0 s0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
