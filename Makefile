@@ -5,7 +5,7 @@ RECORD  := runs/recorded.toml
 CORNER  ?= tt
 BENCH   ?= twotone
 PYTHON  ?= python3
-BENCHES := twotone trim doppler flatness offset power noise
+BENCHES := twotone trim doppler flatness offset power noise headroom bias_loop
 
 .PHONY: test sim signoff lock gds recorded plots clean
 
@@ -16,8 +16,9 @@ test:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: gds
 	signoff run $(CONFIG)
+	signoff run signoff/mixer_core.toml
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -37,22 +38,22 @@ runs/optable.txt:
 	{ echo "# signoff sim $(RECORD) optable --schematic"; signoff sim $(RECORD) optable --schematic; } > $@
 
 runs/level.txt:
-	{ echo "# signoff sim $(RECORD) level --corner tt --schematic --at p_tone_dbm=-35,-30,-25,-20,-15"; \
-	  signoff sim $(RECORD) level --corner tt --schematic --at p_tone_dbm=-35,-30,-25,-20,-15; } > $@
+	{ echo "# signoff sim $(RECORD) level --corner tt,ss_cold,ff_cold --schematic --at p_tone_dbm=-35,-30,-25,-20,-15"; \
+	  signoff sim $(RECORD) level --corner tt,ss_cold,ff_cold --schematic --at p_tone_dbm=-35,-30,-25,-20,-15; } > $@
 
 runs/gm.txt:
 	{ echo "# signoff sim $(RECORD) gm --corner tt"; signoff sim $(RECORD) gm --corner tt; } > $@
 
 runs/trim_sweep.txt:
-	{ echo "# signoff sim $(CONFIG) twotone --corner tt --at trim_code=0,1,2,3,4,5,6,7"; \
-	  signoff sim $(CONFIG) twotone --corner tt --at trim_code=0,1,2,3,4,5,6,7; } > $@
+	{ echo "# signoff sim $(CONFIG) twotone --corner tt --schematic --at trim_code=0,1,2,3,4,5,6,7"; \
+	  signoff sim $(CONFIG) twotone --corner tt --schematic --at trim_code=0,1,2,3,4,5,6,7; } > $@
 
 runs/settle.txt:
 	{ for corner in tt ss_cold; do \
 	    echo "# signoff sim $(RECORD) settle --corner $$corner (window from 20 ns)"; \
 	    signoff sim $(RECORD) settle --corner $$corner; \
-	    echo "# signoff sim $(CONFIG) twotone --corner $$corner (window from 30 ns)"; \
-	    signoff sim $(CONFIG) twotone --corner $$corner; \
+	    echo "# signoff sim $(CONFIG) twotone --corner $$corner --schematic (window from 30 ns)"; \
+	    signoff sim $(CONFIG) twotone --corner $$corner --schematic; \
 	  done; } > $@
 
 runs/flatness.txt:
@@ -63,9 +64,13 @@ runs/lo.txt:
 
 CROSSINGS := ss_hot_reslow,ss_cold_reslow,ff_cold_reshigh,ff_hot_reshigh
 
+# operating point and LO edges probe devices by name, so they stay on the schematic
 runs/crossings.txt:
-	{ echo "# signoff sim runs/crossings.toml optable flatness lo doppler twotone --corner $(CROSSINGS)"; \
-	  signoff sim runs/crossings.toml optable flatness lo doppler twotone --corner $(CROSSINGS); \
+	{ echo "# signoff sim runs/crossings.toml optable lo --schematic --corner $(CROSSINGS)"; \
+	  signoff sim runs/crossings.toml optable lo --schematic --corner $(CROSSINGS); \
+	  echo "# exit status $$?"; \
+	  echo "# signoff sim runs/crossings.toml flatness doppler twotone --corner $(CROSSINGS) (extracted core)"; \
+	  signoff sim runs/crossings.toml flatness doppler twotone --corner $(CROSSINGS); \
 	  echo "# exit status $$?"; } > $@
 
 # CPU seconds of each bench at one corner, one ngspice thread each
@@ -76,8 +81,9 @@ runs/cpu.txt:
 	done
 
 # datasheet plots, from the tt two-tone of `make sim` and the recorded runs; needs matplotlib
-plots:
+plots: gds
 	$(PYTHON) doc/plots.py build/signoff/gunradar_mixer.sim.twotone/spec/twotone/tt/twotone.dat
+	klayout -b -r doc/layout_png.py
 
 clean:
 	rm -rf build

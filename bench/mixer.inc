@@ -8,6 +8,10 @@
 .param trim2_level = {vdd*floor(trim_code/4)}
 
 .include netlist/gunradar_mixer.spice
+.include netlist/input_network.spice
+.include netlist/bias.spice
+.include netlist/lo_buffer.spice
+.include netlist/mixer_core.spice
 
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref trim0 trim1 trim2 gunradar_mixer
 

@@ -9,6 +9,7 @@ rsrc_n rf_n 0 50
 .control
 op
 let tp = v(xdut.xcore.tp)
+let rs = v(xdut.xbias.rs)
 let if_cm = (v(if_p) + v(if_n))/2
 let iq_ma = @m.xdut.xcore.xq1.msky130_fd_pr__nfet_01v8[id]*1e3
 let main_ma = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
@@ -18,6 +19,7 @@ let load_drop = {vdd} - if_cm
 let switch_vth = @m.xdut.xcore.xq1.msky130_fd_pr__nfet_01v8[vth]
 let switch_margin = switch_vth - load_drop
 echo "tp_v = $&tp"
+echo "replica_rs_v = $&rs"
 echo "if_cm_v = $&if_cm"
 echo "quad_ma = $&iq_ma"
 echo "main_ma = $&main_ma"

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was brought up at the typical corner,
-with its cause and the fix. Figures are from the schematic at tt unless an entry says otherwise.
+Each entry is a failure met while the mixer was brought up at the typical corner and then
+closed over the corners and crossings, with its cause and the fix. Figures are from the
+schematic at tt unless an entry says otherwise.
 
 Trim gain far below 5 dB
 ------------------------
@@ -60,21 +61,50 @@ The first offset run showed the IF common mode spreading with a sigma of 61 mV o
 Cause: the quad current is the small difference of the main and bleed currents (0.77 mA out of
 2.35 mA), so a 3 % error in the main replica moves it by 9 %. The main replica was 4 um wide.
 
-Fix: the main replica is now 16 um and carries 540 uA. The sigma fell to 39 mV, and the
-differential offset sigma is 4.3 mV. The remaining spread comes from the mirror devices of the
-bias block, which are next in line for the corner work.
+Fix: the main replica was made 16 um wide (now 15 um, five 3 um fingers). The sigma fell to
+39 mV, and 45 mV after the loads went to 655 ohm. The differential offset sigma is 3.7 mV on
+the schematic and 4.5 mV with the extracted core. The remaining common-mode spread comes from
+the mirror devices of the bias block and has not been worked on, because the offset row has a
+wide margin. It does eat into the switch margin: three sigma is 0.14 V of extra load drop.
 
 Main current rises at the fast corner
 -------------------------------------
 
-At ff_cold the main current is 2.74 mA against 2.35 mA at tt, and the quad current 1.22 mA
-(``runs/optable.txt``).
+At ff_cold the main current was 2.74 mA against 2.35 mA at tt, and the quad current 1.22 mA
+against 0.77 mA. At the crossing of ff, -40 C and 1.98 V with high-resistance loads this put
+the load drop at 0.75 V, 0.10 V below the switch threshold.
 
-Cause: the replica switch runs in triode, so the replica drain sits near vbm rather than at tp,
-and the short main device has a low output resistance.
+Cause: two errors, both in the main replica. The replica and the pfet mirror that feeds it used
+other finger widths than the devices they copy (2 um against the main device's 3 um, and
+4 um against the diode's 2 um). The models are binned by finger width, so the ratios moved with
+process, and the mirror gave 452 uA where 540 uA was meant. The replica switch also ran in
+triode, which kept the replica drain (rs) 0.19 V below tp at every corner, and the short main
+device turns that into 0.38 mA at ff_cold, where its output conductance is 2 mS.
 
-Fix: none yet. The load drop is still 0.27 V below the switch threshold there. A replica that
-copies tp belongs to the corner work.
+Fix: the replica (15/0.18 um, five 3 um fingers) and the mirror (138 fingers of 2 um) now use
+their devices' fingers, and the replica switch is four times wider. A wider switch alone cannot
+reach tp when fast and cold, because tp (1.02 V) is then above vbm (0.85 V) and rs can never rise
+above the node that drives the gate. The loop node d is therefore shifted 0.3 V above vbm by a
+30 kohm res_high_po that carries 10 uA, with a 0.45 pF MIM across it so that vbm follows d at
+high frequency and the loop keeps one pole. rs is now within 0.06 V of tp at every corner and
+crossing, and the quad current stays between 0.65 and 0.81 mA (``runs/optable.txt``,
+``runs/crossings.txt``). The ``bias_loop`` bench injects a current step and an AC current into
+d and shows no overshoot and no peaking at any corner.
+
+Gain close to its limit at ff_hot
+---------------------------------
+
+The first run at ff_hot (ff, 85 C, 1.62 V, low-resistance loads) gave 10.55 dB of conversion
+gain against the 10 dB row, 3 dB below tt.
+
+Cause: of the 3 dB, the loads account for 1.1 dB (res low and hot), the main gm for 0.8 dB, and
+the rest is RF current lost into the main device's output conductance, which doubles to
+1.7 mS there while the switch source takes about 9 mS.
+
+Fix: once the quad current stopped rising at the fast corners, the loads went from 575 to
+655 ohm (l = 6.6 um) and the quad from 16 to 24 um, which gives the switches more gm against the
+main device's output conductance. ff_hot now gives 11.7 dB and tt 14.6 dB. The wider quad adds
+capacitance on tp, and the IIP3 at ss_hot fell from +2.5 to +1.6 dBm.
 
 Measures that printed nothing
 -----------------------------
@@ -88,4 +118,40 @@ LO gates overshoot the rails
 
 Standalone runs of the LO chain, loaded by four quad devices, show the quad gates reaching 2.09 V at ff_cold (1.98 V supply)
 and about 0.1 V below ground, from charge coupled through the last inverters. This is within
-the short-term rating of the 1.8 V devices but is to be checked on the extracted core.
+the short-term rating of the 1.8 V devices. It has not been checked on the extracted core yet,
+because the LO bench probes devices by name and runs on the schematic only.
+
+tp wiring three times its estimate
+----------------------------------
+
+The first extraction of the core gave 66 fF of wiring on tp against the 15 fF estimate that
+the schematic carried.
+
+Cause: every drain strip on tp ran its met1 over the full finger height, and the li1 fringe of
+a finger layout adds about 14 fF to the substrate on its own.
+
+Fix: the drain met1 of the tp and tn strips now stops at the met2 bus, which gives 47 fF. The
+extracted core loses 0.56 dB of gain against the schematic at tt (14.1 against 14.6 dB), while
+its IIP3 reads +4.3 dBm against +3.8 dBm.
+
+Less quad current at the slow corners after extraction
+------------------------------------------------------
+
+With the extracted core the load drop is 0.45 V at ss_hot and 0.42 V at ss_cold, against 0.50
+and 0.48 V on the schematic, while tt and the ff corners agree within 1 %. The quad current at
+ss_cold is then about 0.60 mA, at the floor that the two-tone level sets.
+
+Cause: not established. Magic extracts each finger as its own device, while the schematic main
+device (25 fingers) and its replica (5 fingers) are multi-finger instances. A check with the
+kit's models at a fixed gate voltage gives 2 to 5 % less current for 25 single fingers than for
+one 25-finger device, so the main device no longer scales exactly with its schematic replica.
+The rows keep their margins at ss_cold (gain 15.5 dB, IIP3 +2.1 dBm), so nothing was changed.
+
+Offset of the extracted core
+----------------------------
+
+The zero-Doppler runs with the extracted core show the same 3.9 mV added to all four phases at
+tt, which the schematic does not have. This is a systematic offset. Its cause has not been
+traced. One asymmetry the layout still has is that the two LO phases reach the quad on
+different gate bars (ga on the upper bars, gb on the lower ones). The offset row judges the
+spread over 30 samples (4.5 mV), not this mean.

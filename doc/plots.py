@@ -20,12 +20,12 @@ START = 30e-9
 WINDOW = 100e-9
 
 
-def figures(path, key):
-    """(key value, {name: value}) for each run line of a recorded text file."""
+def figures(path, key, corner="tt"):
+    """(key value, {name: value}) for each run line of a recorded text file at one corner."""
     rows = []
     for line in Path(path).read_text().splitlines():
         match = re.search(rf"{key}=(-?[\d.]+)", line)
-        if not match or line.startswith("#") or line.startswith("row"):
+        if not match or line.startswith("#") or line.startswith("row") or f" {corner} " not in line:
             continue
         values = dict(re.findall(r"(\w+)=(-?[\d.e+-]+)", line.split(":", 1)[1]))
         rows.append((float(match.group(1)), {name: float(value) for name, value in values.items()}))
@@ -45,7 +45,7 @@ def spectrum(dump, out):
     axis.stem(frequency[keep] / 1e6, 20 * np.log10(amplitude[keep] + 1e-12), bottom=-160, basefmt=" ")
     axis.set_xlabel("IF frequency (MHz)")
     axis.set_ylabel("differential IF (dBV)")
-    axis.set_title("Two -25 dBm tones at LO+20 and LO+30 MHz, tt, schematic", fontsize=8)
+    axis.set_title("Two -25 dBm tones at LO+20 and LO+30 MHz, tt, extracted core", fontsize=8)
     axis.set_ylim(-140, 0)
     axis.grid(alpha=0.3)
     fig.tight_layout()

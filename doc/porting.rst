@@ -14,16 +14,16 @@ Stack headroom
 
 At 0.9 V the thesis gives 0.6 V to the transconductor and about 150 mV each to the switch and
 the load (Section 4.4). Here the quad gates swing to vdd, so the transconductor drains sit at
-vdd less the on switch's Vgs (0.55 V at ss_cold, 0.78 V at tt, 0.92 V at ff_cold). The switch
-threshold with its source that high is 0.79 to 0.88 V, and the on switch stays saturated only
-while the load drop plus the IF swing stays below it. We use 575 ohm loads at 0.77 mA, a
-0.44 V drop at tt and 0.58 V at most, which leaves at least 0.27 V for the IF swing
+vdd less the on switch's Vgs (0.61 V at ss_cold, 0.82 V at tt, 1.02 V at ff_cold). The switch
+threshold with its source that high is 0.75 to 0.89 V, and the on switch stays saturated only
+while the load drop plus the IF swing stays below it. We use 655 ohm loads at 0.72 mA, a
+0.46 V drop at tt and 0.50 V at most, which leaves at least 0.30 V for the IF swing
 (``runs/optable.txt``).
 
 The test level also sets a floor on the switched current. Two -25 dBm tones put a peak RF
 current of about 0.5 mA into each side (``runs/level.txt``, schematic at tt), so the quad
 needs well over that. Bleeding therefore
-takes 71 % of the 2.35 mA main current (1.67 mA), not 95 %.
+takes 71 % of the 2.19 mA main current (1.56 mA), not 95 %.
 
 Aux bias over temperature
 -------------------------

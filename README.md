@@ -21,56 +21,87 @@ are plain ngspice decks that include the top level `netlist/gunradar_mixer.spice
 
 ## Results
 
-Schematic figures from the sign-off run `signoff run signoff/gunradar_mixer.toml` (worst over
-the four locked corners tt, ss_hot, ss_cold, ff_cold, except where the row holds at tt only),
-with the trim at code 4. Nothing here is from an extracted layout or from a model yet.
+Figures from the sign-off run `signoff run signoff/gunradar_mixer.toml` with the trim at
+code 4. The core (`mixer_core`) is drawn and simulated from its C-only extraction in every
+bench, while the input network, bias and LO buffer are still schematic. Worst is over the
+five locked corners tt, ss_hot, ss_cold, ff_cold and ff_hot, except where the row holds at tt
+only. Nothing here comes from a model yet.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Conversion gain at 20 MHz IF | at least 10 dB | 13.6 dB | 13.6 dB (tt) | met |
-| IIP3 | at least -4 dBm | +4.6 dBm | +2.5 dBm (ss_hot) | met |
-| IIP3 over trim code 0 | at least 5 dB | 0.56 dB | tt only | unmet, pending |
-| IF flatness, 30 MHz against 1 MHz | within 3 dB | +0.09 dB | +0.13 dB (ff_cold) | met |
-| IF offset sigma, 30 samples | at most 20 mV | 3.8 mV | tt only | met |
-| Total power | at most 17 mW | 12.7 mW | tt only | met |
-| Zero-Doppler conversion gain (function) | at least 10 dB | 13.7 dB | 13.7 dB (tt) | met |
+| Conversion gain at 20 MHz IF | at least 10 dB | 14.1 dB | 11.3 dB (ff_hot) | met |
+| IIP3 | at least -4 dBm | +4.3 dBm | +2.1 dBm (ss_cold) | met |
+| IIP3 over trim code 0 | at least 5 dB | 0.42 dB | tt only | unmet, pending |
+| IF flatness, 30 MHz against 1 MHz | within 3 dB | +0.01 dB | +0.09 dB (ff_cold) | met |
+| Core IF flatness (signoff/mixer_core.toml) | within 3 dB | +0.01 dB | +0.09 dB (ff_cold) | met |
+| IF offset sigma, 30 samples | at most 20 mV | 4.5 mV | tt only | met |
+| Total power | at most 17 mW | 12.6 mW | tt only | met |
+| Zero-Doppler conversion gain (function) | at least 10 dB | 14.2 dB | 11.4 dB (ff_hot) | met |
 | Model gain error | within 0.5 dB | | | no model yet, pending |
-| DSB noise figure, estimate (stretch) | at most 14 dB | 12.3 dB | 12.3 dB (ss_hot) | met |
+| DSB noise figure, estimate (stretch) | at most 14 dB | 12.5 dB | 13.6 dB (ff_hot) | met |
 | IIP2 of the model (stretch) | at least +40 dBm | | | no model yet |
-| Load drop (project row) | at most 0.6 V | 0.44 V | 0.58 V (ff_cold) | met |
+| Load drop (project row) | at most 0.6 V | 0.46 V | 0.46 V (ff_cold) | met |
+| Bias loop peaking (project row) | at most 1 dB | 0 dB | 0 dB | met |
 
-Against the typical budgets of *gunradar mixer: architecture* (Budgets): gain 13.6 dB (about 15 dB), IIP3 +4.6 dBm
-(+4 dBm), trim effect 0.56 dB (5 dB), power 12.7 mW (11 mW). The
+Against the typical budgets of *gunradar mixer: architecture* (Budgets): gain 14.1 dB (about
+15 dB), IIP3 +4.3 dBm (+4 dBm), trim effect 0.42 dB (5 dB), power 12.6 mW (11 mW). The
 noise figure is an estimate from `.noise` at a static LO state, scaled for switching, as the
-noise bench explains. `signoff/pending` lists every row and part that is not met or not built,
-and `doc/design_notes.rst` explains the trim shortfall.
+noise bench explains. The extracted core costs about 0.6 dB of gain against the schematic at
+tt (14.6 dB), mostly through the 47 fF of wiring on each of tp and tn.
+
+The crossings of the ranges that the locked corners leave out (loads at the opposite
+resistance corner to the transistors, at both temperatures) were run once with the extracted
+core (`runs/crossings.txt`). The least gain there is 11.6 dB (ss, 85 C, 1.62 V, low-resistance
+loads) and the least IIP3 +1.3 dBm (ff, -40 C, 1.98 V, high-resistance loads).
+
+`signoff/pending` lists every row and part that is not met or not built, and
+`doc/design_notes.rst` explains the trim shortfall and the changes made to close the corners.
+
+## Layout
+
+`layout/mixer_core.py` draws the core with klayout.db from layers, because the kit's PCells do
+not load here. The core is 31.7 by 44.1 um. From the bottom up it holds a substrate tap, the aux
+row, the main row, the quad in two interdigitated islands with the last LO pull-downs beside
+them, the cascodes and the LO pull-ups in the n-well, two rows of bleeding sources and the
+loads. The main, aux and bleed pairs interleave pairs of fingers in orders that map onto
+themselves when mirrored with p and n exchanged, so their centroids coincide (bleed) or lie
+0.04 (main) and 0.13 (aux) of a finger apart. Each load is two 2 um segments in parallel, in
+the order dummy, A, B, B, A, dummy. One met3 trunk on each side joins the drains on tp and tn.
+
+`signoff run signoff/mixer_core.toml` checks DRC (the kit's KLayout deck and Magic), LVS
+(Magic and netgen) and the core's flatness row on the extraction. The extraction gives 47 fF
+of wiring on each of tp and tn and 19 fF on each IF output.
 
 ![two-tone IF spectrum at tt](doc/twotone_tt.png)
-![IIP3 over trim code and tone level at tt](doc/iip3.png)
+![IIP3 over trim code and tone level at tt, schematic](doc/iip3.png)
+![mixer_core layout](doc/layout.png)
 
 ## Getting started
 
-The project needs the tools of this kind of machine on PATH: ngspice, the SKY130 PDK at
-`$PDK_ROOT/sky130A`, Python 3 with numpy and pytest, and `signoff`, the sign-off command.
+The project needs the tools of this kind of machine on PATH: ngspice, KLayout (with its
+Python module), Magic, netgen, the SKY130 PDK at `$PDK_ROOT/sky130A`, Python 3 with numpy and
+pytest, and `signoff`, the sign-off command.
 The last line of `signoff run` decides: only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means every failure is on the pending list.
 
 On a fresh machine, the main job (the two-tone bench at tt) and the tests are:
 
 ```
-python3 -m pip install -r requirements.txt && make sim BENCH=twotone CORNER=tt
+python3 -m pip install -r requirements.txt && make gds && make sim BENCH=twotone CORNER=tt
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make test` is the test command that CI runs. CI (`.ci/run`) then runs `signoff run` on each
-configuration in `signoff/` and prints `signoff/pending`.
+`make test` is the test command that CI runs. CI (`.ci/run`) then builds the core's GDS, runs
+`signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Every bench
+needs the GDS, because the models configuration simulates the extracted core.
 
 | Make target | What it does |
 |---|---|
 | `make sim BENCH=b CORNER=c` | one bench at one corner |
+| `make gds` | the core's GDS, `build/gds/mixer_core.gds`, from `layout/mixer_core.py` |
 | `make signoff` | the whole sign-off, as CI runs it |
-| `make recorded` | the recorded sweeps in `runs/` (operating point, level, g3, trim, settling, flatness, LO, CPU time) |
-| `make plots` | the two plots above, after `make sim` and `make recorded` (needs matplotlib) |
+| `make recorded` | the recorded sweeps in `runs/` (operating point, level, g3, trim, settling, flatness, LO, crossings, CPU time) |
+| `make plots` | the three pictures above, after `make sim` and `make recorded` (needs matplotlib) |
 
 ## Files
 
@@ -79,7 +110,8 @@ configuration in `signoff/` and prints `signoff/pending`.
 | `netlist/` | input_network, bias, lo_buffer, mixer_core and the top level gunradar_mixer |
 | `bench/` | sign-off benches and the recorded sweeps (`sweep_*.sp`) |
 | `meas/` | two-tone, trim, zero-Doppler and g3 measurement code, run as bench post scripts |
-| `tests/` | pytest cases for `meas/`, inputs in `tests/cases/`, the planted fault in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `runs/` | recorded sweep results and the trim attempt records |
-| `doc/` | porting note, design review table, design notes, plot generator |
+| `layout/` | the klayout.db script that draws mixer_core |
+| `tests/` | pytest cases for `meas/`, inputs in `tests/cases/`, the planted faults in `tests/faults/` |
+| `signoff/` | the models configuration of the whole mixer, the core's analog configuration, the locked limits and the pending list |
+| `runs/` | recorded sweep results, the crossings configuration and the trim attempt records |
+| `doc/` | porting note, design review table, design notes, plot and layout picture generators |
