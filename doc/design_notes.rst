@@ -62,7 +62,7 @@ Cause: the quad current is the small difference of the main and bleed currents (
 2.35 mA), so a 3 % error in the main replica moves it by 9 %. The main replica was 4 um wide.
 
 Fix: the main replica was made 16 um wide (now 15 um, five 3 um fingers). The sigma fell to
-39 mV, and 45 mV after the loads went to 655 ohm. The differential offset sigma is 3.7 mV on
+39 mV, and 45 mV after the loads went to 640 ohm. The differential offset sigma is 3.7 mV on
 the schematic and 4.5 mV with the extracted core. The remaining common-mode spread comes from
 the mirror devices of the bias block and has not been worked on, because the offset row has a
 wide margin. It does eat into the switch margin: three sigma is 0.14 V of extra load drop.
@@ -76,10 +76,11 @@ the load drop at 0.75 V, 0.10 V below the switch threshold.
 
 Cause: two errors, both in the main replica. The replica and the pfet mirror that feeds it used
 other finger widths than the devices they copy (2 um against the main device's 3 um, and
-4 um against the diode's 2 um). The models are binned by finger width, so the ratios moved with
-process, and the mirror gave 452 uA where 540 uA was meant. The replica switch also ran in
-triode, which kept the replica drain (rs) 0.19 V below tp at every corner, and the short main
-device turns that into 0.38 mA at ff_cold, where its output conductance is 2 mS.
+4 um against the diode's 2 um). The kit's models give another current per um for another
+finger width, and the difference moves with process. The mirror gave 452 uA where 540 uA was
+meant, and 7 % of the rise at ff_cold came from the replica's finger alone. The replica switch
+also ran in triode, which kept the replica drain (rs) 0.19 V below tp at every corner, and the
+short main device turns that into 0.38 mA at ff_cold, where its output conductance is 2 mS.
 
 Fix: the replica (15/0.18 um, five 3 um fingers) and the mirror (138 fingers of 2 um) now use
 their devices' fingers, and the replica switch is four times wider. A wider switch alone cannot
@@ -87,9 +88,9 @@ reach tp when fast and cold, because tp (1.02 V) is then above vbm (0.85 V) and 
 above the node that drives the gate. The loop node d is therefore shifted 0.3 V above vbm by a
 30 kohm res_high_po that carries 10 uA, with a 0.45 pF MIM across it so that vbm follows d at
 high frequency and the loop keeps one pole. rs is now within 0.06 V of tp at every corner and
-crossing, and the quad current stays between 0.65 and 0.81 mA (``runs/optable.txt``,
-``runs/crossings.txt``). The ``bias_loop`` bench injects a current step and an AC current into
-d and shows no overshoot and no peaking at any corner.
+crossing, and the quad current stays between 0.67 and 0.85 mA on the schematic
+(``runs/optable.txt``, ``runs/crossings.txt``). The ``bias_loop`` bench injects a current step
+and an AC current into d, and the response into vbm shows no peaking at any corner.
 
 Gain close to its limit at ff_hot
 ---------------------------------
@@ -102,9 +103,10 @@ the rest is RF current lost into the main device's output conductance, which dou
 1.7 mS there while the switch source takes about 9 mS.
 
 Fix: once the quad current stopped rising at the fast corners, the loads went from 575 to
-655 ohm (l = 6.6 um) and the quad from 16 to 24 um, which gives the switches more gm against the
-main device's output conductance. ff_hot now gives 11.7 dB and tt 14.6 dB. The wider quad adds
-capacitance on tp, and the IIP3 at ss_hot fell from +2.5 to +1.6 dBm.
+640 ohm (l = 6.6 um) and the quad from 16 to 24 um, which gives the switches more gm against the
+main device's output conductance. On the schematic ff_hot now gives 11.7 dB and tt 14.6 dB
+(11.3 and 14.1 dB with the extracted core). The wider quad adds capacitance on tp, and the
+schematic IIP3 at ss_hot fell from +2.5 to +1.6 dBm.
 
 Measures that printed nothing
 -----------------------------

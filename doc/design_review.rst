@@ -72,7 +72,7 @@ committed. A second review of the architecture added cases C1 and C2.
    * - R8
      - Gain at ss, 85 C, 1.62 V with low resistance.
      - breaks conversion_gain at a crossing
-     - Loads 655 ohm and a 24 um quad (design notes). That crossing and three more
+     - Loads 640 ohm and a 24 um quad (design notes). That crossing and three more
        (res low at ss cold, res high at ff cold and 1.98 V, res high at ff hot) were run with
        the extracted core. The fast and cold crossing with high-resistance loads missed the
        IIP3 row (-4.4 dBm on the schematic) before the main replica was mended.
@@ -86,11 +86,12 @@ committed. A second review of the architecture added cases C1 and C2.
    * - R10
      - CI time over budget.
      - CI fails to land
-     - Benches have their own settings. One bench at tt takes 1 to 100 CPU seconds (the
-       trim bench's command exits 1 there because its row is missed, and its time still
-       counts). report.json gives no time per bench, so the times come from ``/usr/bin/time``
-       around ``signoff sim``. A whole CI run on two cores took 3.5 minutes.
-     - ``runs/cpu.txt``, ``runs/ci_2core.txt``
+     - Benches have their own settings, and faults aim at the zero-Doppler bench at tt. With the
+       core simulated from its extraction (292 single-finger devices against 22 instances) a
+       two-tone run takes about five minutes instead of 40 s. A whole CI run on eight cores
+       took 8.8 minutes and 53 CPU-minutes, so it needs at least 27 minutes on two cores. It
+       was not run on two cores again after the core was drawn.
+     - ``runs/cpu.txt``, ``runs/ci.txt``
    * - R11
      - Corner closure and layout in one session.
      - schedule
@@ -103,7 +104,7 @@ committed. A second review of the architecture added cases C1 and C2.
        the other each LO cycle, a conductance of 2 f_LO C_tp across the IF, and the gain
        row fails at slow corners.
      - breaks conversion_gain
-     - Loads 655 ohm at 0.72 mA. The load drop is 0.41 to 0.50 V at the corners against a
+     - Loads 640 ohm at 0.72 mA. The load drop is 0.41 to 0.50 V at the corners against a
        switch threshold of 0.75 to 0.89 V, at least 0.30 V of margin for the IF swing (about
        0.15 V a side at the test level), and 0.23 V at the fast, hot crossing with
        high-resistance loads. The headroom bench holds the load drop to 0.6 V at every corner.

@@ -16,7 +16,7 @@ At 0.9 V the thesis gives 0.6 V to the transconductor and about 150 mV each to t
 the load (Section 4.4). Here the quad gates swing to vdd, so the transconductor drains sit at
 vdd less the on switch's Vgs (0.61 V at ss_cold, 0.82 V at tt, 1.02 V at ff_cold). The switch
 threshold with its source that high is 0.75 to 0.89 V, and the on switch stays saturated only
-while the load drop plus the IF swing stays below it. We use 655 ohm loads at 0.72 mA, a
+while the load drop plus the IF swing stays below it. We use 640 ohm loads at 0.72 mA, a
 0.46 V drop at tt and 0.50 V at most, which leaves at least 0.30 V for the IF swing
 (``runs/optable.txt``).
 

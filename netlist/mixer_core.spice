@@ -2,11 +2,11 @@
 .subckt mixer_core vdd vss gp gn ap an vbp vbpc lo_a lo_b if_p if_n
 
 * main transconductor
-xm1 tp gp vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.18 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ 2.2 mA near its most negative g3, gm 18.7 mS
+xm1 tp gp vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.18 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ 2.2 mA near its most negative g3, gm 18.4 mS
 xm2 tn gn vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.18 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54
 
 * DS aux devices
-xa1 tp ap vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ weak inversion, 95 uA at code 4 cancels the main g3
+xa1 tp ap vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ weak inversion, about 80 uA at code 4 cancels the main g3
 xa2 tn an vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 
 * cascoded bleeding sources
@@ -16,13 +16,13 @@ xc1 tp vbpc bp vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=
 xc2 tn vbpc bn vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * switching quad
-xq1 if_p ga tp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 0.74 mA, wide for gm against the main device's output conductance when fast and hot
+xq1 if_p ga tp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 0.72 mA, wide for gm against the main device's output conductance when fast and hot
 xq2 if_n gb tp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xq3 if_n ga tn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xq4 if_p gb tn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * loads
-xrl1 vdd if_p vss sky130_fd_pr__res_high_po w=4 l=6.6 $ 655 ohm, load drop plus IF swing well below the switch threshold
+xrl1 vdd if_p vss sky130_fd_pr__res_high_po w=4 l=6.6 $ 640 ohm, load drop plus IF swing well below the switch threshold
 xrl2 vdd if_n vss sky130_fd_pr__res_high_po w=4 l=6.6
 
 * last LO inverters, ratioed so the phases cross high

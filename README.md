@@ -46,8 +46,9 @@ only. Nothing here comes from a model yet.
 Against the typical budgets of *gunradar mixer: architecture* (Budgets): gain 14.1 dB (about
 15 dB), IIP3 +4.3 dBm (+4 dBm), trim effect 0.42 dB (5 dB), power 12.6 mW (11 mW). The
 noise figure is an estimate from `.noise` at a static LO state, scaled for switching, as the
-noise bench explains. The extracted core costs about 0.6 dB of gain against the schematic at
-tt (14.6 dB), mostly through the 47 fF of wiring on each of tp and tn.
+noise bench explains. The extracted core gives 0.56 dB less gain than the schematic at tt
+(14.6 dB). Its extraction carries 47 fF of wiring on each of tp and tn, where the schematic
+had estimated 15 fF.
 
 The crossings of the ranges that the locked corners leave out (loads at the opposite
 resistance corner to the transistors, at both temperatures) were run once with the extracted
