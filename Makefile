@@ -65,7 +65,7 @@ runs/lo.txt:
 CROSSINGS := ss_hot_reslow,ss_cold_reslow,ff_cold_reshigh,ff_hot_reshigh
 
 # operating point and LO edges probe devices by name, so they stay on the schematic
-runs/crossings.txt:
+runs/crossings.txt: build/gds/mixer_core.gds
 	{ echo "# signoff sim runs/crossings.toml optable lo --schematic --corner $(CROSSINGS)"; \
 	  signoff sim runs/crossings.toml optable lo --schematic --corner $(CROSSINGS); \
 	  echo "# exit status $$?"; \
@@ -74,7 +74,7 @@ runs/crossings.txt:
 	  echo "# exit status $$?"; } > $@
 
 # CPU seconds of each bench at one corner, one ngspice thread each
-runs/cpu.txt:
+runs/cpu.txt: build/gds/mixer_core.gds
 	echo "# /usr/bin/time -f %U+%S signoff sim $(CONFIG) BENCH --corner tt, user+system seconds" > $@
 	for bench in $(BENCHES); do \
 	  /usr/bin/time -a -o $@ -f "$$bench cpu_s = %U+%S" signoff sim $(CONFIG) $$bench --corner tt > /dev/null; \
