@@ -71,7 +71,7 @@ Main current rises at the fast corner
 -------------------------------------
 
 At ff_cold the main current was 2.74 mA against 2.35 mA at tt, and the quad current 1.22 mA
-against 0.77 mA. At the crossing of ff, -40 C and 1.98 V with high-resistance loads this put
+against 0.77 mA (optable on the schematic). At the crossing of ff, -40 C and 1.98 V with high-resistance loads this put
 the load drop at 0.75 V, 0.10 V below the switch threshold.
 
 Cause: two errors, both in the main replica. The replica and the pfet mirror that feeds it used
@@ -95,8 +95,8 @@ and an AC current into d, and the response into vbm shows no peaking at any corn
 Gain close to its limit at ff_hot
 ---------------------------------
 
-The first run at ff_hot (ff, 85 C, 1.62 V, low-resistance loads) gave 10.55 dB of conversion
-gain against the 10 dB row, 3 dB below tt.
+The first run of the twotone bench at ff_hot (ff, 85 C, 1.62 V, low-resistance loads, schematic)
+gave 10.55 dB of conversion gain against the 10 dB row, 3 dB below tt.
 
 Cause: of the 3 dB, the loads account for 1.1 dB (res low and hot), the main gm for 0.8 dB, and
 the rest is RF current lost into the main device's output conductance, which doubles to
@@ -134,13 +134,13 @@ a finger layout adds about 14 fF to the substrate on its own.
 
 Fix: the drain met1 of the tp and tn strips now stops at the met2 bus, which gives 47 fF. The
 extracted core loses 0.56 dB of gain against the schematic at tt (14.1 against 14.6 dB), while
-its IIP3 reads +4.3 dBm against +3.8 dBm.
+its IIP3 reads +4.3 dBm against +3.8 dBm (twotone bench at tt).
 
 Less quad current at the slow corners after extraction
 ------------------------------------------------------
 
-With the extracted core the load drop is 0.45 V at ss_hot and 0.42 V at ss_cold, against 0.50
-and 0.48 V on the schematic, while tt and the ff corners agree within 1 %. The quad current at
+In the headroom bench the extracted core gives a load drop of 0.45 V at ss_hot and 0.42 V at
+ss_cold, against 0.50 and 0.48 V on the schematic (``runs/optable.txt``), while tt and the ff corners agree within 1 %. The quad current at
 ss_cold is then about 0.60 mA, at the floor that the two-tone level sets.
 
 Cause: not established. Magic extracts each finger as its own device, while the schematic main
@@ -152,8 +152,8 @@ The rows keep their margins at ss_cold (gain 15.5 dB, IIP3 +2.1 dBm), so nothing
 Offset of the extracted core
 ----------------------------
 
-The zero-Doppler runs with the extracted core show the same 3.9 mV added to all four phases at
-tt, which the schematic does not have. This is a systematic offset. Its cause has not been
+The doppler bench of the sign-off run, with the extracted core, shows the same 3.9 mV added to
+all four phases at tt, which the schematic does not have. This is a systematic offset. Its cause has not been
 traced. One asymmetry the layout still has is that the two LO phases reach the quad on
 different gate bars (ga on the upper bars, gb on the lower ones). The offset row judges the
 spread over 30 samples (4.5 mV), not this mean.
