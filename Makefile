@@ -5,7 +5,7 @@ RECORD  := runs/recorded.toml
 CORNER  ?= tt
 BENCH   ?= twotone
 PYTHON  ?= python3
-BENCHES := twotone trim doppler flatness offset power noise headroom bias_loop
+BENCHES := twotone trim doppler flatness offset power noise headroom bias_loop gate_peak
 
 .PHONY: test sim signoff lock gds recorded plots clean
 

@@ -8,17 +8,22 @@ vin src_p 0 dc 0 ac 1
 rsrc_p src_p rf_p 50
 rsrc_n rf_n 0 50
 
-* circuit temperature, for the source's own noise
+* circuit temperature, at which ngspice gives the source resistors their noise
 btemp temp_c 0 v = temper
 
 .control
 op
-let four_kt = 4*1.380649e-23*(temp_c + 273.15)
+let kelvin = temp_c + 273.15
+let four_kt = 4*1.380649e-23*kelvin
 
 * RF noise that lands 1 MHz from the LO
 noise v(if_p, if_n) vin lin 3 2.449e9 2.451e9
 setplot noise1
-let f_static = inoise_spectrum[0]^2/(op1.four_kt*100)
+
+* The noise factor refers the source to 290 K, so the added noise is rescaled
+* from the source noise at the circuit temperature.
+let f_bench = inoise_spectrum[0]^2/(op1.four_kt*100)
+let f_static = 1 + (f_bench - 1)*op1.kelvin/290
 let nf_static_db = 10*log10(f_static)
 
 * White noise folded from every LO harmonic against the signal in the two

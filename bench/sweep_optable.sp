@@ -18,6 +18,10 @@ let main_headroom = tp - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let load_drop = {vdd} - if_cm
 let switch_vth = @m.xdut.xcore.xq1.msky130_fd_pr__nfet_01v8[vth]
 let switch_margin = switch_vth - load_drop
+let vbpc = v(xdut.vbpc)
+let bleed_bottom_margin = {vdd} - v(xdut.xcore.bp) - abs(@m.xdut.xcore.xb1.msky130_fd_pr__pfet_01v8[vdsat])
+let bleed_cascode_margin = v(xdut.xcore.bp) - tp - abs(@m.xdut.xcore.xc1.msky130_fd_pr__pfet_01v8[vdsat])
+let replica_drain_error = rs - tp
 echo "tp_v = $&tp"
 echo "replica_rs_v = $&rs"
 echo "if_cm_v = $&if_cm"
@@ -28,5 +32,9 @@ echo "main_headroom_v = $&main_headroom"
 echo "load_drop_v = $&load_drop"
 echo "switch_vth_v = $&switch_vth"
 echo "switch_margin_v = $&switch_margin"
+echo "vbpc_v = $&vbpc"
+echo "bleed_bottom_margin_v = $&bleed_bottom_margin"
+echo "bleed_cascode_margin_v = $&bleed_cascode_margin"
+echo "replica_drain_error_v = $&replica_drain_error"
 .endc
 .end

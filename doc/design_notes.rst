@@ -22,7 +22,8 @@ The in-phase, expansive aux can only take the in-phase part out, which is worth 
 
 Fix: none yet. Three attempts are recorded under ``runs/attempts/`` (first cut, more headroom,
 less tp capacitance), and a wider trim range is in the third record. The best is 0.56 dB at
-code 4, and the row stays in ``signoff/pending``. The row needs the quad side near +16 dBm,
+code 4. The frozen design gives 0.39 dB on the schematic (``runs/trim_sweep.txt``) and 0.44 dB
+with the extracted core (trim bench, sign-off run), and the row stays in ``signoff/pending``. The row needs the quad side near +16 dBm,
 which at this gain and headroom means much less capacitance per milliampere at tp.
 
 Quad gates pass through a gap at each LO crossing
@@ -44,28 +45,51 @@ Bleed cascode in triode after the rebalance
 -------------------------------------------
 
 After the main current went to 2.35 mA, the bleed bottom device sat at 0.2 V of drop against a
-0.26 V saturation voltage and the bleed current fell 10 % short.
+0.26 V saturation voltage and the bleed current fell 10 % short. The first repair (a cascode
+bias diode at five times the cascode's current density, wider devices and a cascoded bleed
+replica) did not hold at the slow corners. The diode (0.6/0.15 um at 100 uA) needs about
+1.6 V of gate-source voltage, so its current sink went into triode and vbpc sat between 0.05
+and 0.37 V. At ss_cold the bottom device then had 0.02 V less drop than its vdsat and the
+bleed current was 6 % low.
 
-Cause: the cascode bias came from a fixed weak diode, so the narrow cascode's larger overdrive
-pushed its source up into the bottom device's headroom.
+Cause: a 48 um cascode at 1.56 mA with its body on vdd needs 1.2 to 1.3 V of gate-source
+voltage (threshold 0.8 to 0.95 V with the body effect), and the stack from 1.62 V down to tp
+(0.61 V at ss_cold) has only 1.0 V. No vbpc above ground leaves the bottom device its
+vdsat plus 0.1 V there.
 
-Fix: the cascode bias diode now runs at five times the cascode's current density from its own
-106 uA, the bottom and cascode devices were widened by half, and the bleed replica has its own
-cascode, so the replica sees the real drop.
+Fix: each cascode is 192 um (48 fingers of 4 um, as the bottom device) in an n-well of its own
+tied to its source, which removes the body effect and takes about 0.2 V off its gate-source
+voltage. vbpc comes from a replica of the cascode at 1/16 of its width and at 100 uA, whose
+source hangs 0.64 V below vdd on a 6.4 kohm res_high_po. vbpc thus tracks the cascode's own
+gate-source voltage, and the bottom device takes the resistor's drop as its own (0.64 V at tt,
+its vdsat plus 0.29 V). The bleed replica's cascode has the same density and its own well.
+The sink of the vbpc generator enters triode at the slow corners, where vbpc falls to 0.08 V.
+Its current then drops, and the resistor's drop with it, which still leaves the bottom device
+0.18 V above vdsat at ss_cold. Over the five corners the bottom
+device keeps 0.18 to 0.29 V above vdsat and the cascode 0.16 to 0.41 V, and the bleed current
+is 1.55 to 1.58 mA (``runs/optable.txt``). At the crossings the resistor's drop moves against
+the transistors: with high-resistance parts at ff, 85 C and 1.62 V the cascode keeps only
+0.05 V above vdsat (``runs/crossings.txt``), while gain, IIP3, flatness and the zero-Doppler
+gain there stay met. The wider cascode adds capacitance on tp, and the schematic two-tone
+figures moved by less than 0.2 dB.
 
 Quad current spread with mismatch
 ---------------------------------
 
 The first offset run showed the IF common mode spreading with a sigma of 61 mV over 30 samples.
 
-Cause: the quad current is the small difference of the main and bleed currents (0.77 mA out of
-2.35 mA), so a 3 % error in the main replica moves it by 9 %. The main replica was 4 um wide.
+Cause: the quad current is the small difference of the main and bleed currents (0.72 mA out of
+2.2 mA), so a 3 % error in the main replica moves it by 9 %. The main replica was 4 um wide,
+and the reference mirrors (4/1 um at 20 uA) added 3 to 4 % of current error each.
 
-Fix: the main replica was made 16 um wide (now 15 um, five 3 um fingers). The sigma fell to
-39 mV, and 45 mV after the loads went to 640 ohm. The differential offset sigma is 3.7 mV on
-the schematic and 4.5 mV with the extracted core. The remaining common-mode spread comes from
-the mirror devices of the bias block and has not been worked on, because the offset row has a
-wide margin. It does eat into the switch margin: three sigma is 0.14 V of extra load drop.
+Fix: the main replica was made 15 um wide (five 3 um fingers), and every nfet mirrored from the
+reference diode is now four times as long and as wide (16/4 um for 20 uA). With the extracted
+core, the load drop at the more loaded output spreads with a sigma of 34 mV over 30 samples at
+ff_cold, where the drop is largest, and the worst sample is 0.563 V against the 0.6 V row
+(``load_drop_mismatch``, sign-off run). Before the longer mirrors the same run gave a sigma of
+48 mV and a worst sample of 0.594 V. Most of what remains comes from the main replica (2.7 um\ :sup:`2` of
+gate at 1/5 of the main current), which could only be made larger with more replica current.
+The differential offset sigma is 4.1 mV with the extracted core.
 
 Main current rises at the fast corner
 -------------------------------------
@@ -88,7 +112,7 @@ reach tp when fast and cold, because tp (1.02 V) is then above vbm (0.85 V) and 
 above the node that drives the gate. The loop node d is therefore shifted 0.3 V above vbm by a
 30 kohm res_high_po that carries 10 uA, with a 0.45 pF MIM across it so that vbm follows d at
 high frequency and the loop keeps one pole. rs is now within 0.06 V of tp at every corner and
-crossing, and the quad current stays between 0.67 and 0.85 mA on the schematic
+crossing, and the quad current stays between 0.66 and 0.84 mA on the schematic
 (``runs/optable.txt``, ``runs/crossings.txt``). The ``bias_loop`` bench injects a current step
 and an AC current into d, and the response into vbm shows no peaking at any corner.
 
@@ -104,9 +128,9 @@ the rest is RF current lost into the main device's output conductance, which dou
 
 Fix: once the quad current stopped rising at the fast corners, the loads went from 575 to
 640 ohm (l = 6.6 um) and the quad from 16 to 24 um, which gives the switches more gm against the
-main device's output conductance. On the schematic ff_hot now gives 11.7 dB and tt 14.6 dB
-(11.3 and 14.1 dB with the extracted core). The wider quad adds capacitance on tp, and the
-schematic IIP3 at ss_hot fell from +2.5 to +1.6 dBm.
+main device's output conductance. With the extracted core ff_hot now gives 11.35 dB and tt
+14.2 dB (sign-off run). The wider quad adds capacitance on tp, and the schematic IIP3 at ss_hot
+fell from +2.5 to +1.6 dBm.
 
 Measures that printed nothing
 -----------------------------
@@ -118,10 +142,23 @@ each node and the supply voltage on their own and combine the numbers.
 LO gates overshoot the rails
 ----------------------------
 
-Standalone runs of the LO chain, loaded by four quad devices, show the quad gates reaching 2.09 V at ff_cold (1.98 V supply)
-and about 0.1 V below ground, from charge coupled through the last inverters. This is within
-the short-term rating of the 1.8 V devices. It has not been checked on the extracted core yet,
-because the LO bench probes devices by name and runs on the schematic only.
+Standalone runs of the LO chain, loaded by four quad devices, showed the quad gates reaching
+2.09 V at ff_cold (1.98 V supply) and about 0.1 V below ground.
+
+Cause: when the input of a last inverter rises, its pfet turns off before the weak nfet of the
+ratioed inverter pulls the gate down, so the charge coupled through both devices' gate-drain
+capacitance lifts the gate above the supply. The falling input pushes it below ground the same
+way. A slower first stage (12 um pfet) or a stronger pull-down (16 um) moved the peak by less
+than 20 mV.
+
+Fix: none to the circuit. The ``gate_peak`` bench measures the gates on the extracted core at
+every corner. The gates go at most 0.15 V past a rail (below ground at ss_cold), the peak at
+ff_cold is 2.09 V, and a gate stays more than 50 mV above the supply for 24 to 51 ps of each
+LO period. The quad switches see at most 1.58 V across their gate oxide (ff_cold), because
+their sources and drains sit at 0.6 to 1.5 V. The inverters' own nfets see the 2.09 V from
+drain to source while their gates rise. Two project rows hold the excursion to 0.2 V, which
+keeps the drain junctions of the inverters well off, and the quad oxide voltage to 1.98 V,
+the top of the supply range.
 
 tp wiring three times its estimate
 ----------------------------------
@@ -132,28 +169,162 @@ the schematic carried.
 Cause: every drain strip on tp ran its met1 over the full finger height, and the li1 fringe of
 a finger layout adds about 14 fF to the substrate on its own.
 
-Fix: the drain met1 of the tp and tn strips now stops at the met2 bus, which gives 47 fF. The
-extracted core loses 0.56 dB of gain against the schematic at tt (14.1 against 14.6 dB), while
-its IIP3 reads +4.3 dBm against +3.8 dBm (twotone bench at tt).
+Fix: the drain met1 of the tp and tn strips stops at the met2 bus, which gave 47 fF. The
+cascodes, made four times wider and taller for the bleed headroom, bring it to 62 fF in the
+present layout. The extracted core gives 14.2 dB of gain at tt against 14.8 dB on the
+schematic, and 4.2 dBm of IIP3 against 3.7 dBm (twotone bench, sign-off run and schematic run).
 
 Less quad current at the slow corners after extraction
 ------------------------------------------------------
 
-In the headroom bench the extracted core gives a load drop of 0.45 V at ss_hot and 0.42 V at
-ss_cold, against 0.50 and 0.48 V on the schematic (``runs/optable.txt``), while tt and the ff corners agree within 1 %. The quad current at
-ss_cold is then about 0.60 mA, at the floor that the two-tone level sets.
+In the headroom bench of the sign-off run the extracted core gives a load drop of 0.45 V at
+ss_hot and 0.41 V at ss_cold, against 0.50 and 0.47 V on the schematic (``runs/optable.txt``),
+while tt and the ff corners agree within 2 %. The quad current at ss_cold is then about 12 %
+lower than on the schematic.
 
 Cause: not established. Magic extracts each finger as its own device, while the schematic main
 device (25 fingers) and its replica (5 fingers) are multi-finger instances. A check with the
 kit's models at a fixed gate voltage gives 2 to 5 % less current for 25 single fingers than for
 one 25-finger device, so the main device no longer scales exactly with its schematic replica.
-The rows keep their margins at ss_cold (gain 15.5 dB, IIP3 +2.1 dBm), so nothing was changed.
+The rows keep their margins at ss_cold (gain 15.9 dB, IIP3 +1.8 dBm), so nothing was changed.
 
 Offset of the extracted core
 ----------------------------
 
-The doppler bench of the sign-off run, with the extracted core, shows the same 3.9 mV added to
-all four phases at tt, which the schematic does not have. This is a systematic offset. Its cause has not been
-traced. One asymmetry the layout still has is that the two LO phases reach the quad on
-different gate bars (ga on the upper bars, gb on the lower ones). The offset row judges the
-spread over 30 samples (4.5 mV), not this mean.
+The doppler bench with the extracted core shows the same offset added to all four phases at
+tt, which the schematic does not have. This is a systematic offset. After the cascodes moved
+into their own wells it grew from 3.9 to 9.8 mV (a run of the doppler bench at tt).
+
+Cause of the growth: the cascode wells' taps, on bp and bn, lay just above the quad, beside the
+upper gate bar that carries ga. The extraction gave 3.0 fF from ga to bp and 1.5 fF to bn, and
+almost nothing from gb, whose bar faces the substrate tap below the quad. The LO edges thus
+kicked the two high-impedance bleed nodes unequally.
+
+Fix: a substrate tap now lies above the quad as well, so both gate bars face ground, and the
+cascode wells are tapped at their far side. ga couples 0.2 fF to bp, and the offset is back to
+3.5 mV at tt. The rest has not been traced. The two LO phases still reach the quad on different
+gate bars (ga on the upper bars, near the if_n bus, and gb on the lower ones, near the tp and tn
+bus), so ga couples 1.0 fF to if_n against 0.6 fF to if_p. The offset row judges the spread
+over 30 samples (4.1 mV), not this mean.
+
+Flatness read the aux input's coupling
+--------------------------------------
+
+The flatness bench first referred the IF output to the main gates. The aux devices have their
+own coupling high-pass (20 kohm with about 0.4 pF), so the figure moved with the trim code:
++0.09 dB at code 4 against -0.19 dB at code 0.
+
+Cause: the specification's figure is the IF output network alone, and the aux path belongs to
+the input.
+
+Fix: the bench now drives a differential AC current into tp and tn with the RF input quiet and
+reads the IF output. The response is 0.65 to 0.72 dB lower at 30 MHz than at 1 MHz over the
+corners (extracted), from the 2 pF loads against the 640 ohm loads and the switch resistance.
+
+Noise figure referred to the circuit temperature
+------------------------------------------------
+
+The noise bench divided the input-referred noise by the source resistors' own noise at the
+circuit temperature. The noise factor refers the source to 290 K, so at 85 C the estimate read
+0.9 dB low.
+
+Fix: the bench rescales the added noise to a 290 K source, F = 1 + (F_bench - 1) T/290. The
+estimate is now 12.8 dB at tt and 14.6 dB at ff_hot with the extracted core, so the noise
+stretch row (14 dB) is missed at ff_hot. Being a stretch row, it gates nothing and is printed
+as missed.
+
+Frozen operating point
+----------------------
+
+The sizes froze with the bleed repair. The table gives the operating point on the schematic
+(``runs/optable.txt``). The bleed margins are the bottom device's drop and the cascode's
+drop, each less its vdsat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 9 9
+
+   * - Quantity
+     - Unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Main current
+     - mA
+     - 2.21
+     - 2.17
+     - 2.14
+     - 2.30
+     - 2.20
+   * - Bleed current
+     - mA
+     - 1.58
+     - 1.58
+     - 1.55
+     - 1.57
+     - 1.57
+   * - Quad current, one switch
+     - mA
+     - 0.72
+     - 0.67
+     - 0.66
+     - 0.84
+     - 0.72
+   * - tp
+     - V
+     - 0.83
+     - 0.64
+     - 0.61
+     - 1.02
+     - 0.72
+   * - Replica drain less tp
+     - V
+     - -0.017
+     - 0.002
+     - -0.003
+     - -0.059
+     - -0.021
+   * - Main vds less vdsat
+     - V
+     - 0.69
+     - 0.47
+     - 0.49
+     - 0.94
+     - 0.58
+   * - vbpc
+     - V
+     - 0.29
+     - 0.16
+     - 0.08
+     - 0.51
+     - 0.34
+   * - Bleed bottom margin
+     - V
+     - 0.29
+     - 0.25
+     - 0.18
+     - 0.23
+     - 0.22
+   * - Bleed cascode margin
+     - V
+     - 0.21
+     - 0.19
+     - 0.41
+     - 0.32
+     - 0.16
+   * - Load drop
+     - V
+     - 0.46
+     - 0.50
+     - 0.47
+     - 0.45
+     - 0.41
+   * - Switch threshold less load drop
+     - V
+     - 0.37
+     - 0.30
+     - 0.42
+     - 0.41
+     - 0.34

@@ -4,7 +4,9 @@ Design review
 The architecture (*gunradar mixer: architecture*) was reviewed before design work by working concrete cases through it. This table
 keeps each fault that was shown, how the design answers it, and the run or test that covers
 it. Runs named ``runs/*.txt`` are make targets (``make recorded``) whose text output is
-committed. A second review of the architecture added cases C1 and C2.
+committed. A second review of the architecture added cases C1 and C2, and a review of the first
+cut of the netlists, benches and measurement code added V1 to V7. Figures marked extracted come
+from the sign-off run with the drawn core, the others from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +21,9 @@ committed. A second review of the architecture added cases C1 and C2.
      - Flatness taken from the RF pins reads the coupling high-pass (about +15 dB between
        1 and 30 MHz) instead of the IF network.
      - breaks if_flatness
-     - The figure is referred to the gates, with the LO pins held at vdd and vss. From the
-       pins the same AC reads +14.8 to +18.8 dB, from the gates -0.04 to +0.09 dB.
+     - The figure is taken from an AC current into tp and tn (V5), with the LO pins held at vdd
+       and vss. From the pins the same network reads +14.8 to +18.8 dB, from the gates -0.04 to
+       +0.09 dB, from the drains -0.65 to -0.73 dB (schematic).
      - ``flatness`` bench; ``runs/flatness.txt``
    * - R2
      - tp is set by the LO high level, not by the budget, so the quad current and the
@@ -29,7 +32,7 @@ committed. A second review of the architecture added cases C1 and C2.
      - Budget from tp = vdd - Vgs of the on switch. The main replica sits under a replica
        switch with its gate at vdd, and its loop node is shifted above vbm so that the
        replica drain can follow tp when tp is above vbm (design notes). DC table over the
-       corners and crossings: tp 0.61 to 1.02 V, quad current 0.67 to 0.85 mA, main
+       corners and crossings: tp 0.61 to 1.02 V, quad current 0.66 to 0.84 mA, main
        vds - vdsat at least 0.47 V.
      - ``runs/optable.txt``, ``runs/crossings.txt``
    * - R3
@@ -43,16 +46,16 @@ committed. A second review of the architecture added cases C1 and C2.
    * - R4
      - Quad current below the peak RF current at the test level.
      - breaks iip3 at cold corners
-     - Quad current 0.72 mA at tt and at least 0.67 mA at every corner. The least current fed
-       to a pair over the -25 dBm window is 0.20 mA at tt, 0.17 mA at ss_cold and 0.18 mA at
+     - Quad current 0.72 mA at tt and at least 0.66 mA at every corner. The least current fed
+       to a pair over the -25 dBm window is 0.21 mA at tt, 0.19 mA at ss_cold and 0.17 mA at
        ff_cold, and it reaches zero only at -20 dBm.
      - ``runs/level.txt`` (tt, ss_cold, ff_cold, schematic)
    * - R5
      - Aux current and trim step mis-sized, and the quad caps the trim effect.
      - breaks iip3_over_trim_off
      - Main at its most negative g3 (-56 mA/V3), trim unit sized so the DC g3 cancels
-       between codes 3 and 4. The quad side still caps the trim effect below 1 dB (0.38 dB
-       with the sizes closed over the corners). The row is unmet after three recorded
+       between codes 3 and 4. The quad side still caps the trim effect below 1 dB (0.39 dB
+       on the schematic with the sizes frozen). The row is unmet after three recorded
        attempts.
      - ``runs/gm.txt``, ``runs/trim_sweep.txt``, ``runs/attempts/``
    * - R6
@@ -64,9 +67,9 @@ committed. A second review of the architecture added cases C1 and C2.
    * - R7
      - Numerical floor and start-up leakage in the two-tone window.
      - breaks iip3 and trim
-     - reltol 1e-5, 1 ps step, 30 ns settling. IIP3 moves 0.09 dB at tt and 0.09 dB at
+     - reltol 1e-5, 1 ps step, 30 ns settling. IIP3 moves 0.07 dB at tt and 0.12 dB at
        ss_cold between 20 and 30 ns of settling. The IM3 slope between -35 and -25 dBm at tt
-       is 3.1:1 and IIP3 falls from +4.9 to +3.8 dBm, which points at fifth-order distortion
+       is 3.2:1 and IIP3 falls from +4.6 to +3.7 dBm, which points at fifth-order distortion
        rather than a numerical floor (the floor would raise low-level IM3).
      - ``runs/settle.txt``, ``runs/level.txt``
    * - R8
@@ -75,7 +78,8 @@ committed. A second review of the architecture added cases C1 and C2.
      - Loads 640 ohm and a 24 um quad (design notes). That crossing and three more
        (res low at ss cold, res high at ff cold and 1.98 V, res high at ff hot) were run with
        the extracted core. The fast and cold crossing with high-resistance loads missed the
-       IIP3 row (-4.4 dBm on the schematic) before the main replica was mended.
+       IIP3 row (-4.4 dBm on the schematic) before the main replica was mended. Now the
+       least gain is 11.9 dB and the least IIP3 +1.1 dBm over the four (extracted).
      - ``runs/crossings.txt``
    * - R9
      - Zero-Doppler figure from a stale or wrongly combined measure.
@@ -116,3 +120,60 @@ committed. A second review of the architecture added cases C1 and C2.
      - Not built yet. The model is to fit its IF output impedance from a small 20 MHz
        current between if_p and if_n with the LO running, at each corner.
      - ``model_gain_error``, later
+   * - V1
+     - The bleed cascode's bias diode (0.6/0.15 um at 106 uA) needs about 1.6 V, so its sink
+       goes into triode and vbpc sits at 0.05 to 0.34 V. At ss_cold the bottom bleed device
+       has 0.23 V of drop against a 0.27 V vdsat and the bleed current is 6 % low.
+     - eats margin, feeds IIP3 at ss
+     - Cascodes 192 um in wells tied to their sources, vbpc from a cascode replica at the
+       same density hanging 0.64 V below vdd on a res_high_po. Bottom device 0.18 to 0.29 V
+       above vdsat, cascode 0.16 to 0.41 V, bleed current 1.55 to 1.58 mA over the corners.
+     - ``runs/optable.txt`` (bleed_bottom_margin_v, bleed_cascode_margin_v)
+   * - V2
+     - The main replica's mirrors use other finger widths than the devices they copy, and the
+       replica switch runs at 112 uA/um against 48 uA/um in the quad, so its drain sits
+       0.19 V below tp. At ff_cold the main current is 2.74 mA and the load drop 0.585 V.
+     - eats load-drop margin
+     - Equal fingers within each mirror pair, the replica switch widened to 19.2 um (24 uA/um
+       against 30 uA/um in an on quad switch), and the loop node shifted 0.3 V above vbm so
+       the replica drain can follow tp. The replica drain is within 0.06 V of tp and the
+       quad current 0.66 to 0.84 mA over the corners.
+     - ``runs/optable.txt`` (replica_drain_error_v), ``bias_loop`` bench, ``runs/crossings.txt``
+   * - V3
+     - The two-tone tests pass with the wanted tone taken at 30 MHz, the IM3 product at
+       40 MHz, or both, because the synthetic dump has equal tone gains and a memoryless cubic.
+     - false pass of gain and iip3
+     - A second dump with 4.4 dB between the 20 and 30 MHz gains and the upper product 6 dB
+       above the lower one, and the three mutations kept as patches that the tests must catch.
+     - ``tests/test_twotone.py``, ``tests/test_mutations.py``, ``tests/cases/mutations/``
+   * - V4
+     - The noise bench refers the source noise to the circuit temperature, which reads the
+       noise figure 0.9 dB low at 85 C.
+     - false pass of the noise stretch row
+     - The added noise is rescaled to a 290 K source, F = 1 + (F_bench - 1) T/290. The estimate
+       is 12.8 dB at tt and 14.6 dB at ff_hot (extracted), so the stretch row is missed there.
+     - ``noise`` bench
+   * - V5
+     - Flatness referred to the main gates keeps the aux path's own coupling high-pass
+       (20 kohm with about 0.4 pF), +0.09 dB at code 4 against -0.19 dB at code 0.
+     - wrong figure for if_flatness
+     - The flatness bench drives a differential AC current into tp and tn with the RF input
+       quiet, so only the quad, loads and IF load enter. -0.65 to -0.72 dB over the corners
+       (extracted).
+     - ``flatness`` bench; ``runs/flatness.txt`` (pins, gates and drains)
+   * - V6
+     - The gain margin at ff_hot is 0.55 dB on the schematic before layout capacitance.
+     - breaks conversion_gain after extraction
+     - Loads 640 ohm and a 24 um quad before the sizes froze. With the drawn core, whose tp
+       carries 62 fF of wiring, ff_hot gives 11.35 dB of gain and 11.45 dB at zero Doppler
+       (extracted).
+     - ``twotone`` and ``doppler`` benches
+   * - V7
+     - The quad gates overshoot the rails through the last inverters' gate-drain coupling:
+       2.10 V at ff_cold on a 1.98 V supply, and about 0.1 V below ground.
+     - device stress
+     - Measured on the extracted core at every corner. The gates go at most 0.15 V past a rail
+       (ss_cold), and more than 50 mV past it for 24 to 51 ps of each LO period. No quad switch sees more than
+       1.58 V across its gate oxide. Rows hold the excursion to 0.2 V, below the point where
+       the inverters' drain junctions would conduct, and the oxide voltage to 1.98 V.
+     - ``gate_peak`` bench, rows quad_gate_excursion and quad_gate_oxide

@@ -23,7 +23,7 @@ while the load drop plus the IF swing stays below it. We use 640 ohm loads at 0.
 The test level also sets a floor on the switched current. Two -25 dBm tones put a peak RF
 current of about 0.5 mA into each side (``runs/level.txt``, schematic at tt), so the quad
 needs well over that. Bleeding therefore
-takes 71 % of the 2.19 mA main current (1.56 mA), not 95 %.
+takes about 71 % of the 2.2 mA main current (1.58 mA), not 95 %.
 
 Aux bias over temperature
 -------------------------
@@ -40,6 +40,11 @@ Bleeding source
 
 The thesis uses a large cascoded pfet source (Section 4.2.4). We keep the cascode but split
 the roles: a long bottom device (192/0.35 um) sets the current and its matching, and a short
-cascode (48/0.15 um) keeps the capacitance on the transconductor drain low. That capacitance
-matters more here than at 2 GHz with 100 uA switched, because the quad side of this mixer is
-limited by the RF charge swung through it (see the design notes).
+cascode (192/0.15 um) shields the transconductor drain. At 1.62 V the stack from vdd down to
+tp has only 1.0 V when slow and cold, and a pfet cascode at 1.56 mA needs 1.2 V or more of
+gate-source voltage with its body on vdd. Each cascode therefore sits in an n-well tied to its
+own source, and its gate comes from a replica of it at 1/16 of its width that hangs a
+resistor's drop below vdd, so the bottom device keeps that drop as its headroom. The wider
+cascode puts more capacitance on the transconductor drain, which matters more here than at
+2 GHz with 100 uA switched, because the quad side of this mixer is limited by the RF charge
+swung through it (see the design notes).

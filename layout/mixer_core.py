@@ -6,7 +6,7 @@ import klayout.db as db
 MAIN_W, MAIN_L, MAIN_NF = 75, 0.18, 25
 AUX_W, AUX_L, AUX_NF = 60, 0.18, 30
 BLEED_W, BLEED_L, BLEED_NF = 192, 0.35, 48
-CASCODE_W, CASCODE_L, CASCODE_NF = 48, 0.15, 12
+CASCODE_W, CASCODE_L, CASCODE_NF = 192, 0.15, 48
 QUAD_W, QUAD_L, QUAD_NF = 24, 0.15, 6
 LO_P_W, LO_P_L, LO_P_NF = 48, 0.15, 12
 LO_N_W, LO_N_L, LO_N_NF = 10, 0.15, 4
@@ -231,10 +231,12 @@ def centred(strip_count, length, centre=0):
 
 
 def trunk(x, y1, y2, boxes, width=400):
-    """Vertical met3 from y1 to y2, with via2 down onto each of the given met2 boxes."""
+    """Vertical met3 from y1 to y2, with via2 down onto each given met2 box that lies under it."""
     rect("met3", x - width // 2, y1 - 100, x + width // 2, y2 + 100)
     for bx1, by1, bx2, by2 in boxes:
-        via2(max(x - width // 2 + 65, bx1 + 85), by1 + 40, min(x + width // 2 - 65, bx2 - 85), by2 - 40)
+        x1, x2 = max(x - width // 2 + 65, bx1 + 85), min(x + width // 2 - 65, bx2 - 85)
+        if x2 - x1 >= VIA2:
+            via2(x1, by1 + 40, x2, by2 - 40)
 
 
 def strap(box, x):
@@ -249,6 +251,11 @@ def strap(box, x):
 def label(net, layer, x1, y1, x2, y2):
     rect(PIN[layer], x1, y1, x2, y2)
     cell.shapes(layout.layer(*TEXT[layer])).insert(db.Text(net, (x1 + x2) // 2, (y1 + y2) // 2))
+
+
+def name(net, layer, box):
+    """Text alone on an inner net, so that it keeps its name in the extraction."""
+    cell.shapes(layout.layer(*TEXT[layer])).insert(db.Text(net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
 
 
 def pin(net, sign, box):
@@ -304,11 +311,14 @@ LOAD_SEGMENT_W = LOAD_W / 2  # two parallel segments a load
 # floorplan (nm)
 TAP_GAP = 800               # diffusion to tap where a gate bar lies between
 PAIR_GAP = 1200             # between the p and n islands of a pair
-LO_GAP = 2000               # between a cascode and the LO pull-up beside it
+LO_GAP = 2000               # between a cascode's well and the LO pull-up beside it
+CASCODE_GAP = 2400          # between the two cascodes' wells
+WELL_SPACE = 1300           # n-wells on different nets
 SEGMENT_GAP = 600
 EDGE_MARGIN = 600
 TP_X, BP_X, IF_X = 2000, 4000, 1000
-VSS_X, VDD_X = (5000, 10500), (10000, 13500)
+VSS_X = (5000, 10500)
+BLEED_VDD_X = 10000
 
 
 def left_of(x2, strip_count, length):
@@ -316,7 +326,14 @@ def left_of(x2, strip_count, length):
     return x2 - 40 - LICON - (strip_count - 1) * (LICON + 2 * LICON_GATE + nm(length))
 
 
-half = -centred(2 * len(BLEED_ORDER) + 1, BLEED_L) + 40
+# x extents: cascodes either side of the axis, the LO pull-ups outboard of them
+CASCODE_ROW = "A" * (CASCODE_NF // 4)
+cascode_x0 = {-1: left_of(-CASCODE_GAP // 2, 2 * len(CASCODE_ROW) + 1, CASCODE_L), 1: CASCODE_GAP // 2 + 40}
+cascode_x2 = CASCODE_GAP // 2 + 2 * len(CASCODE_ROW) * (LICON + 2 * LICON_GATE + nm(CASCODE_L)) + LICON + 80
+pull_up_x0 = {-1: left_of(-cascode_x2 - LO_GAP, LO_P_NF + 1, LO_P_L), 1: cascode_x2 + LO_GAP + 40}
+pull_up_x2 = cascode_x2 + LO_GAP + 80 + LICON + LO_P_NF * (LICON + 2 * LICON_GATE + nm(LO_P_L))
+lo_x = pull_up_x2 + 1000
+half = max(-centred(2 * len(BLEED_ORDER) + 1, BLEED_L) + 40, lo_x + 600)
 edge = half + EDGE_MARGIN
 n_devices = {"A": ("tp", "top"), "B": ("tn", "bottom")}
 
@@ -346,34 +363,43 @@ for box in [span(quad_p.bar[side], quad_n.bar[side]) for side in ("top", "bottom
     rect("met1", *box)
     rect("met2", *box)
 
-# cascodes and the last LO pull-ups, in one n-well with the bleeding sources
-taps.append(tap_strip(-half, half, quad_p.y2 + TAP_GAP, "n"))
-nwell_bottom = taps[-1][1] - 5 - 180
-y = taps[-1][3] + 5 + TAP_GAP
-cascode = {}
+# A substrate tap above the quad, as below it, so that both LO gate bars face ground.
+y_tap = quad_p.y2 + TAP_GAP
+quad_tap = tap_strip(-cascode_x2 - 180, cascode_x2 + 180, y_tap, "p")
+
+# cascodes, each two rows from one gate bar in a well of its own tied to its source
+y = y_tap + TAP_H + TAP_GAP
+cascode, cascode_tap, wells = {}, {}, {}
 for sign, source, drain in ((-1, "bp", "tp"), (1, "bn", "tn")):
-    sides, strips = interleave("A" * (CASCODE_NF // 2), source, {"A": (drain, "bottom")})
-    x0 = left_of(-PAIR_GAP // 2, len(strips), CASCODE_L) if sign < 0 else PAIR_GAP // 2 + 40
-    cascode[sign] = mos_row(x0, y, "p", CASCODE_W / CASCODE_NF, CASCODE_L, sides, strips,
-                            [(source, 400, 1000), (drain, 2800, 3400)], short={source, drain})
-pull_up, pull_down = {}, {}
+    sides, strips = interleave(CASCODE_ROW, source, {"A": (drain, "top")})
+    buses = [(source, 400, 1000), (drain, 2800, 3400)]
+    w_cascode = CASCODE_W / CASCODE_NF
+    low = mos_row(cascode_x0[sign], y, "p", w_cascode, CASCODE_L, sides, strips, buses, short={source, drain})
+    high = mos_row(cascode_x0[sign], low.y2 + 2 * BAR_GAP + BAR_POLY, "p", w_cascode, CASCODE_L,
+                   ["bottom"] * len(sides), strips, buses, short={source, drain})
+    cascode[sign] = (low, high)
+    cascode_tap[sign] = tap_strip(low.x1, low.x2, high.y2 + 400, "n")
+    wells[sign] = (low.x1 - 180, low.y1 - 180, low.x2 + 180, cascode_tap[sign][3] + 5 + 180)
+    rect("nwell", *wells[sign])
+
+# last LO pull-ups beside the upper cascode rows, in the supply's well
+pull_up, pull_down, pull_up_tap = {}, {}, {}
 for sign, phase in ((-1, "ga"), (1, "gb")):
     sides, strips = interleave("A" * (LO_P_NF // 2), "vdd", {"A": (phase, "top")})
-    x0 = (left_of(cascode[-1].x1 - LO_GAP, len(strips), LO_P_L) if sign < 0
-          else cascode[1].x2 + LO_GAP + 40)
-    pull_up[sign] = mos_row(x0, y, "p", LO_P_W / LO_P_NF, LO_P_L, sides, strips,
+    pull_up[sign] = mos_row(pull_up_x0[sign], cascode[sign][1].y1, "p", LO_P_W / LO_P_NF, LO_P_L, sides, strips,
                             [("vdd", 400, 1000), (phase, 2800, 3300)])
+    pull_up_tap[sign] = tap_strip(pull_up[sign].x1, pull_up[sign].x2, cascode[sign][0].y1, "n")
 
 # last LO pull-downs, in the quad's band below their pull-ups
 for sign, phase in ((-1, "ga"), (1, "gb")):
     sides, strips = interleave("A" * (LO_N_NF // 2), "vss", {"A": (phase, "bottom")})
-    end = cascode[-1].x1 - LO_GAP // 2 - 1000
+    end = -cascode_x2 - LO_GAP // 2 - 1000
     x0 = left_of(end, len(strips), LO_N_L) if sign < 0 else -end + 40
     pull_down[sign] = mos_row(x0, quad_p.y1, "n", LO_N_W / LO_N_NF, LO_N_L, sides, strips,
                               [("vss", 200, 800), (phase, 1500, 1900)])
 
-# bleeding sources, two rows hanging from one shared gate bar
-y = cascode[-1].y2 + 1000
+# bleeding sources, two rows hanging from one shared gate bar, in the supply's well
+y = wells[1][3] + WELL_SPACE + 180 + 200
 sides, strips = interleave(BLEED_ORDER, "vdd", {"A": ("bp", "top"), "B": ("bn", "top")})
 bleed_buses = [("vdd", 200, 1000), ("bp", 1600, 2200), ("bn", 2800, 3400)]
 w_bleed = BLEED_W / BLEED_NF
@@ -382,10 +408,14 @@ y = bleed[0].y2 + 2 * BAR_GAP + BAR_POLY
 bleed.append(mos_row(centred(len(strips), BLEED_L), y, "p", w_bleed, BLEED_L, ["bottom"] * len(sides), strips,
                      bleed_buses))
 taps.append(tap_strip(-half, half, bleed[1].y2 + 400, "n"))
-rect("nwell", -half - 180, nwell_bottom, half + 180, taps[-1][3] + 5 + 180)
+supply_well_top = taps[-1][3] + 5 + 180
+rect("nwell", -half - 180, wells[1][3] + WELL_SPACE, half + 180, supply_well_top)
+for sign in (-1, 1):
+    inner = wells[sign][2] + WELL_SPACE if sign > 0 else wells[sign][0] - WELL_SPACE
+    rect("nwell", inner, wells[sign][1], sign * (half + 180), wells[1][3] + WELL_SPACE)
 
 # loads, segments side by side over the substrate, with a tap below
-taps.append(tap_strip(-half, half, taps[-1][3] + 5 + 180 + 600, "p"))
+taps.append(tap_strip(-half, half, supply_well_top + 600, "p"))
 segment_w = nm(LOAD_SEGMENT_W)
 body_y = taps[-1][3] + 5 + 800 + 2100
 first = -(len(LOAD_ORDER) * (segment_w + SEGMENT_GAP) - SEGMENT_GAP) // 2
@@ -399,7 +429,8 @@ outer = [x for x, kind in zip(load_x, LOAD_ORDER) if kind != "d"]
 for net, (b1, b2) in low.items():
     load_bus[net] = (outer[0] + 50, b1, outer[-1] + segment_w - 50, b2)
     rect("met2", *load_bus[net])
-load_bus["vdd"] = (-VDD_X[0] - 300, high[0], VDD_X[0] + 300, high[1])
+vdd_x = (pull_up[1].x1 + pull_up[1].x2) // 2
+load_bus["vdd"] = (-vdd_x - 300, high[0], vdd_x + 300, high[1])
 rect("met2", *load_bus["vdd"])
 for x, kind, (bottom, top) in zip(load_x, LOAD_ORDER, heads):
     if kind == "d":
@@ -410,32 +441,31 @@ for x, kind, (bottom, top) in zip(load_x, LOAD_ORDER, heads):
     via1(top[0] + 85, high[0] + 55, top[2] - 85, high[1] - 55)
 
 # trunks between the rows, mirrored about the axis
-lo_x = 1000 - pull_up[-1].x1
 for sign, p in ((-1, "p"), (1, "n")):
     quad = quad_p if sign < 0 else quad_n
     t, b, i = "t" + p, "b" + p, "if_" + p
     phase = "ga" if sign < 0 else "gb"
     lo = "lo_a" if sign < 0 else "lo_b"
-    trunk(sign * TP_X, aux.bus[t][1], cascode[sign].bus[t][3],
-          [aux.bus[t], main.bus[t], quad.bus[t], cascode[sign].bus[t]])
-    trunk(sign * BP_X, cascode[sign].bus[b][1], bleed[1].bus[b][3],
-          [cascode[sign].bus[b], bleed[0].bus[b], bleed[1].bus[b]])
+    low, high = cascode[sign]
+    trunk(sign * TP_X, aux.bus[t][1], high.bus[t][3], [aux.bus[t], main.bus[t], quad.bus[t], low.bus[t], high.bus[t]])
+    trunk(sign * BP_X, low.bus[b][1], bleed[1].bus[b][3],
+          [cascode_tap[sign], low.bus[b], high.bus[b], bleed[0].bus[b], bleed[1].bus[b]])
     both = span(quad_p.bus[i], quad_n.bus[i])
     trunk(sign * IF_X, both[1], load_bus[i][3], [both, load_bus[i]])
 
     # substrate and n-well
     ground = taps[:3] + [aux.bus["vss"], main.bus["vss"]]
-    for x in VSS_X:
-        trunk(sign * x, taps[0][1], taps[2][3], ground)
+    trunk(sign * VSS_X[0], taps[0][1], quad_tap[3], ground + [quad_tap])
+    trunk(sign * VSS_X[1], taps[0][1], taps[2][3], ground)
     down = pull_down[sign]
     centre = (down.x1 + down.x2) // 2
     trunk(centre, taps[0][1], down.bus["vss"][3], ground + [down.bus["vss"]])
-    supply = [taps[3], taps[4], bleed[0].bus["vdd"], bleed[1].bus["vdd"]]
-    trunk(sign * VDD_X[0], taps[3][1], load_bus["vdd"][3], supply + [pull_up[sign].bus["vdd"], load_bus["vdd"]])
-    trunk(sign * VDD_X[1], taps[3][1], taps[4][3], supply)
+    trunk(sign * vdd_x, pull_up_tap[sign][1], load_bus["vdd"][3],
+          [pull_up_tap[sign], pull_up[sign].bus["vdd"], taps[3], load_bus["vdd"]])
+    trunk(sign * BLEED_VDD_X, bleed[0].bus["vdd"][1], taps[3][3], [bleed[0].bus["vdd"], bleed[1].bus["vdd"], taps[3]])
 
     # LO phase from its inverter to the quad gates, ga on the top bar and gb on the bottom
-    x = sign * (LO_GAP // 2 - cascode[-1].x1)
+    x = sign * (cascode_x2 + LO_GAP // 2)
     bar = span(quad_p.bar["top" if sign < 0 else "bottom"], quad_n.bar["top" if sign < 0 else "bottom"])
     gate = strap(bar, x + sign * 200)
     trunk(x, min(gate[1], down.bus[phase][1]), pull_up[sign].bus[phase][3],
@@ -449,10 +479,15 @@ for sign, p in ((-1, "p"), (1, "n")):
     pin("g" + p, sign, strap(main.bar["top" if sign < 0 else "bottom"], sign * edge))
     pin("a" + p, sign, strap(aux.bar["top" if sign < 0 else "bottom"], sign * edge))
     pin("vbp", sign, strap(bleed[0].bar["top"], sign * edge))
-    pin("vbpc", sign, strap(cascode[sign].bar["bottom"], sign * edge))
+    pin("vbpc", sign, strap(low.bar["top"], sign * edge))
 
-rect("met1", *span(cascode[-1].bar["bottom"], cascode[1].bar["bottom"]))
-rect("met2", *span(cascode[-1].bar["bottom"], cascode[1].bar["bottom"]))
+    # inner nets named for the benches' probes
+    name(t, "met2", quad.bus[t])
+    name(b, "met2", cascode_tap[sign])
+    name(phase, "met2", gate)
+
+rect("met1", *span(cascode[-1][0].bar["top"], cascode[1][0].bar["top"]))
+rect("met2", *span(cascode[-1][0].bar["top"], cascode[1][0].bar["top"]))
 label("vss", "met2", *taps[0])
 label("vdd", "met2", *load_bus["vdd"])
 label("if_p", "met2", *load_bus["if_p"])

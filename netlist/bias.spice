@@ -2,8 +2,8 @@
 .subckt bias vdd vss iref trim0 trim1 trim2 vbm vba vbp vbpc
 
 * reference and mirrors
-xn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode, long for mirror accuracy
-xn1 p0 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA into the pfet reference
+xn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference diode, long for mirror accuracy
+xn1 p0 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA into the pfet reference
 xp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ six 2 um units, so one unit is 3.3 uA
 
 * main replica under the replica switch
@@ -14,7 +14,7 @@ xns d vdd rs vss sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 nf=16 ad=2.784 as=3.132 p
 xnm rs vbm vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.18 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74 $ 1/5 of the main device with its 3 um finger, so the ratio holds over process
 xrs d vbm vss sky130_fd_pr__res_high_po w=0.35 l=28.6 $ 30 kohm level shift
 xcs d vbm sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, about ten times the load on vbm
-xnk vbm iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA through the shift
+xnk vbm iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA through the shift
 
 * aux replica fed by the trimmed units
 xpu0 s0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
@@ -41,10 +41,11 @@ xz1n zero trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 xz2n zero trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bleed source bias
-xn2 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 100 uA, 1/16 of the bleed current, finger as the reference diode
+xn2 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74 $ 100 uA, 1/16 of the bleed current, finger as the reference diode
 xpb bpr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ bleed bottom device scaled by 1/16
-xpr vbp vbpc bpr vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode scaled by 1/16, so the replica sees the real drop
-xn3 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 100 uA
-xpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ cascode at five times its density, leaves the bottom device one overdrive
+xpr vbp vbpc bpr bpr sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ cascode scaled by 1/16, in its own well like the core's
+xrc vdd vbx vss sky130_fd_pr__res_high_po w=0.35 l=5.5 $ about 0.64 V at 100 uA, the bottom device's vdsat plus margin
+xpc vbpc vbpc vbx vbx sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ cascode replica at its density, so vbpc tracks its vgs
+xn3 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74 $ 100 uA, in triode at the slow corners where vbpc falls below 0.2 V
 
 .ends bias

@@ -10,10 +10,10 @@ xa1 tp ap vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=30 ad=8.7 as=9.28 pd=68
 xa2 tn an vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 
 * cascoded bleeding sources
-xb1 bp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.35 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5 $ 1.56 mA at 0.35 V overdrive
+xb1 bp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.35 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5 $ 1.58 mA at 0.35 V overdrive
 xb2 bn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.35 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
-xc1 tp vbpc bp vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ short and narrow, keeps capacitance off tp
-xc2 tn vbpc bn vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xc1 tp vbpc bp bp sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5 $ own well and wide, so its vgs leaves the bottom device at least 0.1 V over vdsat
+xc2 tn vbpc bn bn sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
 
 * switching quad
 xq1 if_p ga tp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 0.72 mA, wide for gm against the main device's output conductance when fast and hot

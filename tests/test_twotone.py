@@ -23,6 +23,20 @@ TOLERANCE_DB = 0.2
 
 TONES = ["--f-lo", F_LO, "--f1", F1, "--f2", F2, "--start", START, "--window", WINDOW]
 
+# unequal IF gains and IM3 products
+GAIN_20MHZ = 5.0
+GAIN_30MHZ = 3.0
+IM3_10MHZ = 0.1e-3
+IM3_40MHZ = 0.2e-3
+
+# Worked by hand from the amplitudes above. The source offers
+# 10 log10(0.02**2 / 800 / 1e-3) = -33.010 dBm per tone and the pins see 10 mV, so the
+# 20 MHz tone is 50 mV, the gain is 20 log10(5) = 13.979 dB and the IIP3 is
+# -33.010 + 20 log10(50 mV / 0.1 mV) / 2 = -6.021 dBm. The 30 MHz tone would give
+# 9.542 dB and -8.239 dBm, the 40 MHz product -9.031 dBm, both together -11.249 dBm.
+UNEQUAL_ANSWER = {"gain_db": 13.979, "iip3_dbm": -6.021, "pin_dbm": -33.010}
+UNEQUAL_TOLERANCE_DB = 0.05
+
 
 def cubic_for(iip3_pins):
     """a3 that puts the input-referred IIP3 amplitude at the pins on iip3_pins."""
@@ -51,6 +65,31 @@ def synthesize(a3, f1=F1, f2=F2, stop=STOP):
     return format_dump(time, {"vif": vif, "vrf": vrf, "vsrc": vsrc})
 
 
+def synthesize_unequal():
+    time = np.arange(round(STOP / STEP) + 1) * STEP
+    vsrc = EMF * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+    pins = EMF / 2.0
+
+    # each IM3 product is its own tone, so the lower and upper levels can differ
+    vif = (
+        GAIN_20MHZ * pins * np.cos(2 * np.pi * 20e6 * time + 0.7)
+        + GAIN_30MHZ * pins * np.cos(2 * np.pi * 30e6 * time - 2.1)
+        + IM3_10MHZ * np.cos(2 * np.pi * 10e6 * time + 1.3)
+        + IM3_40MHZ * np.cos(2 * np.pi * 40e6 * time - 0.4)
+        + 0.04
+        + 0.01 * np.cos(2 * np.pi * 2 * F_LO * time)
+    )
+    return format_dump(time, {"vif": vif, "vrf": vsrc / 2.0, "vsrc": vsrc})
+
+
+def unequal_misses(values):
+    """Figures that miss the hand-worked answer for the unequal dump."""
+    return [
+        name for name, known in UNEQUAL_ANSWER.items()
+        if not abs(values[name] - known) <= UNEQUAL_TOLERANCE_DB
+    ]
+
+
 @pytest.fixture(scope="module")
 def base_text():
     return synthesize(cubic_for(0.5))
@@ -59,6 +98,11 @@ def base_text():
 @pytest.fixture(scope="module")
 def low_text():
     return synthesize(cubic_for(0.25))
+
+
+@pytest.fixture(scope="module")
+def unequal_text():
+    return synthesize_unequal()
 
 
 @pytest.fixture
@@ -104,6 +148,33 @@ def test_tones_below_lo(tmp_path):
     result = measure(path, f1=2.42e9, f2=2.43e9)
     assert result.gain_db == pytest.approx(20 * math.log10(A1), abs=TOLERANCE_DB)
     assert result.iip3_dbm == pytest.approx(expected_iip3_dbm(cubic_for(0.5)), abs=TOLERANCE_DB)
+
+
+def test_unequal_answer_by_hand():
+    pin_dbm = 10 * math.log10(EMF**2 / 800 / 1e-3)
+    wanted = GAIN_20MHZ * EMF / 2
+    assert UNEQUAL_ANSWER["pin_dbm"] == pytest.approx(pin_dbm, abs=1e-3)
+    assert UNEQUAL_ANSWER["gain_db"] == pytest.approx(20 * math.log10(GAIN_20MHZ), abs=1e-3)
+    iip3 = pin_dbm + 10 * math.log10(wanted / IM3_10MHZ)
+    assert UNEQUAL_ANSWER["iip3_dbm"] == pytest.approx(iip3, abs=1e-3)
+
+    # the wrong tone or product must land far outside the tolerance
+    wrong = GAIN_30MHZ * EMF / 2
+    assert abs(20 * math.log10(GAIN_30MHZ / GAIN_20MHZ)) > 10 * UNEQUAL_TOLERANCE_DB
+    for tone, product in ((wrong, IM3_10MHZ), (wanted, IM3_40MHZ), (wrong, IM3_40MHZ)):
+        misread = pin_dbm + 10 * math.log10(tone / product)
+        assert abs(misread - iip3) > 10 * UNEQUAL_TOLERANCE_DB
+
+
+@pytest.mark.parametrize("f1, f2", [(F1, F2), (F2, F1)])
+def test_unequal_tones(tmp_path, unequal_text, f1, f2):
+    path = tmp_path / "unequal.dat"
+    path.write_text(unequal_text)
+    result = measure(path, f1=f1, f2=f2)
+    assert result.gain_db == pytest.approx(UNEQUAL_ANSWER["gain_db"], abs=UNEQUAL_TOLERANCE_DB)
+    assert result.iip3_dbm == pytest.approx(UNEQUAL_ANSWER["iip3_dbm"], abs=UNEQUAL_TOLERANCE_DB)
+    assert result.pin_dbm == pytest.approx(UNEQUAL_ANSWER["pin_dbm"], abs=UNEQUAL_TOLERANCE_DB)
+    assert unequal_misses(vars(result)) == []
 
 
 def test_tone_plan():

@@ -23,37 +23,43 @@ are plain ngspice decks that include the top level `netlist/gunradar_mixer.spice
 
 Figures from the sign-off run `signoff run signoff/gunradar_mixer.toml` with the trim at
 code 4. The core (`mixer_core`) is drawn and simulated from its C-only extraction in every
-bench, while the input network, bias and LO buffer are still schematic. Worst is over the
-five locked corners tt, ss_hot, ss_cold, ff_cold and ff_hot, except where the row holds at tt
-only. Nothing here comes from a model yet.
+bench, while the input network, bias and LO buffer are schematic. signoff's own table calls
+every figure "on the schematic" because three blocks are, but each run's deck holds the core as
+extracted by Magic. Worst is over the five locked corners tt, ss_hot, ss_cold, ff_cold and
+ff_hot, except where the row holds at tt only. Nothing here comes from a model yet.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Conversion gain at 20 MHz IF | at least 10 dB | 14.1 dB | 11.3 dB (ff_hot) | met |
-| IIP3 | at least -4 dBm | +4.3 dBm | +2.1 dBm (ss_cold) | met |
-| IIP3 over trim code 0 | at least 5 dB | 0.42 dB | tt only | unmet, pending |
-| IF flatness, 30 MHz against 1 MHz | within 3 dB | +0.01 dB | +0.09 dB (ff_cold) | met |
-| Core IF flatness (signoff/mixer_core.toml) | within 3 dB | +0.01 dB | +0.09 dB (ff_cold) | met |
-| IF offset sigma, 30 samples | at most 20 mV | 4.5 mV | tt only | met |
-| Total power | at most 17 mW | 12.6 mW | tt only | met |
-| Zero-Doppler conversion gain (function) | at least 10 dB | 14.2 dB | 11.4 dB (ff_hot) | met |
+| Conversion gain at 20 MHz IF | at least 10 dB | 14.2 dB | 11.4 dB (ff_hot) | met |
+| IIP3 | at least -4 dBm | +4.0 dBm | +1.8 dBm (ss_cold) | met |
+| IIP3 over trim code 0 | at least 5 dB | 0.44 dB | tt only | unmet, pending |
+| IF flatness, 30 MHz against 1 MHz | within 3 dB | -0.71 dB | -0.72 dB (ss_hot) | met |
+| Core IF flatness (signoff/mixer_core.toml) | within 3 dB | -0.71 dB | -0.72 dB (ss_hot) | met |
+| IF offset sigma, 30 samples | at most 20 mV | 4.1 mV | tt only | met |
+| Total power | at most 17 mW | 12.8 mW | tt only | met |
+| Zero-Doppler conversion gain (function) | at least 10 dB | 14.3 dB | 11.5 dB (ff_hot) | met |
 | Model gain error | within 0.5 dB | | | no model yet, pending |
-| DSB noise figure, estimate (stretch) | at most 14 dB | 12.5 dB | 13.6 dB (ff_hot) | met |
+| DSB noise figure, estimate (stretch) | at most 14 dB | 12.8 dB | 14.6 dB (ff_hot) | missed (stretch) |
 | IIP2 of the model (stretch) | at least +40 dBm | | | no model yet |
-| Load drop (project row) | at most 0.6 V | 0.46 V | 0.46 V (ff_cold) | met |
+| Load drop (project row) | at most 0.6 V | 0.46 V | 0.46 V (tt) | met |
+| Load drop, 30 mismatch samples at ff_cold (project row) | at most 0.6 V | | 0.56 V (sample 21) | met |
 | Bias loop peaking (project row) | at most 1 dB | 0 dB | 0 dB | met |
+| Quad gate excursion past a rail (project row) | at most 0.2 V | 0.11 V | 0.15 V (ss_cold) | met |
+| Quad gate oxide voltage (project row) | at most 1.98 V | 1.40 V | 1.58 V (ff_cold) | met |
 
-Against the typical budgets of *gunradar mixer: architecture* (Budgets): gain 14.1 dB (about
-15 dB), IIP3 +4.3 dBm (+4 dBm), trim effect 0.42 dB (5 dB), power 12.6 mW (11 mW). The
-noise figure is an estimate from `.noise` at a static LO state, scaled for switching, as the
-noise bench explains. The extracted core gives 0.56 dB less gain than the schematic at tt
-(14.6 dB). Its extraction carries 47 fF of wiring on each of tp and tn, where the schematic
-had estimated 15 fF.
+Against the typical budgets of *gunradar mixer: architecture* (Budgets): gain 14.2 dB (about
+15 dB), IIP3 +4.0 dBm (+4 dBm), trim effect 0.44 dB (5 dB), power 12.8 mW (11 mW). The
+noise figure is an estimate from `.noise` at a static LO state, scaled for switching and
+referred to a 290 K source, as the noise bench explains. The extracted core gives 0.57 dB less
+gain than the schematic at tt (14.8 dB, `runs/settle.txt`). Its extraction carries 62 fF of
+wiring on each of tp and tn, where the schematic had estimated 15 fF.
 
 The crossings of the ranges that the locked corners leave out (loads at the opposite
 resistance corner to the transistors, at both temperatures) were run once with the extracted
-core (`runs/crossings.txt`). The least gain there is 11.6 dB (ss, 85 C, 1.62 V, low-resistance
-loads) and the least IIP3 +1.3 dBm (ff, -40 C, 1.98 V, high-resistance loads).
+core (`runs/crossings.txt`). The least gain there is 11.9 dB (ss, 85 C, 1.62 V, low-resistance
+loads) and the least IIP3 +1.1 dBm (ff, -40 C, 1.98 V, high-resistance loads). The bleed
+cascode keeps only 0.05 V above its vdsat at ff, 85 C, 1.62 V with high-resistance parts,
+against at least 0.16 V at the locked corners.
 
 `signoff/pending` lists every row and part that is not met or not built, and
 `doc/design_notes.rst` explains the trim shortfall and the changes made to close the corners.
@@ -61,29 +67,49 @@ loads) and the least IIP3 +1.3 dBm (ff, -40 C, 1.98 V, high-resistance loads).
 ## Layout
 
 `layout/mixer_core.py` draws the core with klayout.db from layers, because the kit's PCells do
-not load here. The core is 31.7 by 44.1 um. From the bottom up it holds a substrate tap, the aux
+not load here. The core is 42.8 by 50.7 um. From the bottom up it holds a substrate tap, the aux
 row, the main row, the quad in two interdigitated islands with the last LO pull-downs beside
-them, the cascodes and the LO pull-ups in the n-well, two rows of bleeding sources and the
+them, a second substrate tap, the two cascodes in n-wells of their own (tied to bp and bn) with
+the LO pull-ups outboard of them, two rows of bleeding sources in the supply's n-well, and the
 loads. The main, aux and bleed pairs interleave pairs of fingers in orders that map onto
 themselves when mirrored with p and n exchanged, so their centroids coincide (bleed) or lie
-0.04 (main) and 0.13 (aux) of a finger apart. Each load is two 2 um segments in parallel, in
-the order dummy, A, B, B, A, dummy. One met3 trunk on each side joins the drains on tp and tn.
+0.04 (main) and 0.13 (aux) of a finger apart. The cascodes are mirror images about the axis.
+Each load is two 2 um segments in parallel, in the order dummy, A, B, B, A, dummy. One met3
+trunk on each side joins the drains on tp and tn.
 
 `signoff run signoff/mixer_core.toml` checks DRC (the kit's KLayout deck and Magic), LVS
-(Magic and netgen) and the core's flatness row on the extraction. The extraction gives 47 fF
-of wiring on each of tp and tn and 19 fF on each IF output.
+(Magic and netgen) and the core's flatness row on the extraction. The extraction holds 364
+single-finger devices and gives 62 fF of wiring on each of tp and tn and 20 fF on each IF
+output. tp, tn, bp, bn, ga and gb carry text labels, so the benches can probe them on the
+extraction.
 
 ![two-tone IF spectrum at tt](doc/twotone_tt.png)
 ![IIP3 over trim code and tone level at tt, schematic](doc/iip3.png)
 ![mixer_core layout](doc/layout.png)
+
+## Sign-off
+
+`signoff run` judges each configuration in `signoff/`. Its last line decides: only
+`SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending
+list. `signoff/gunradar_mixer.toml` (kind models) runs every bench at the five locked corners
+with the core simulated from its extraction, and `signoff/mixer_core.toml` (kind analog) holds
+the drawn core to DRC, LVS and its flatness row. Besides the specification's rows, the project
+adds rows for the load drop (at every corner, and over 30 mismatch samples at ff_cold), the
+bias loop's peaking, and the quad gates' excursion past the rails and the largest voltage
+across a quad switch's gate oxide.
+
+The mixer has no clocked or synthesised logic. The trim is three static pins, decoded by
+transistors inside the bias block and judged by the trim and two-tone benches, so no logic
+bench, logic flow or logic fault applies. The planted faults are one in a circuit (the main
+gate bias taken from the aux bias, caught by the zero-Doppler row at tt) and one in the layout
+(the n-side quad pair drawn with the p-side pair's drains, caught by LVS). The second circuit
+fault needs the model and is pending with it.
 
 ## Getting started
 
 The project needs the tools of this kind of machine on PATH: ngspice, KLayout (with its
 Python module), Magic, netgen, the SKY130 PDK at `$PDK_ROOT/sky130A`, Python 3 with numpy and
 pytest, and `signoff`, the sign-off command.
-The last line of `signoff run` decides: only `SIGNOFF PASS` is signed off, and
-`SIGNOFF OPEN` means every failure is on the pending list.
 
 On a fresh machine, the main job (the two-tone bench at tt) and the tests are:
 
@@ -112,7 +138,7 @@ needs the GDS, because the models configuration simulates the extracted core.
 | `bench/` | sign-off benches and the recorded sweeps (`sweep_*.sp`) |
 | `meas/` | two-tone, trim, zero-Doppler and g3 measurement code, run as bench post scripts |
 | `layout/` | the klayout.db script that draws mixer_core |
-| `tests/` | pytest cases for `meas/`, inputs in `tests/cases/`, the planted faults in `tests/faults/` |
+| `tests/` | pytest cases for `meas/`, inputs and the two-tone mutation patches in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the models configuration of the whole mixer, the core's analog configuration, the locked limits and the pending list |
 | `runs/` | recorded sweep results, the crossings configuration and the trim attempt records |
 | `doc/` | porting note, design review table, design notes, plot and layout picture generators |
