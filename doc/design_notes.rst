@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the mixer was brought up at the typical corner and then
-closed over the corners and crossings, with its cause and the fix. Figures are from the
-schematic at tt unless an entry says otherwise.
+closed over the corners and crossings, with its cause and the fix. The notes end with the
+operating point at which the sizes froze. Figures are from the schematic at tt unless an entry
+says otherwise.
 
 Trim gain far below 5 dB
 ------------------------
@@ -84,11 +85,12 @@ and the reference mirrors (4/1 um at 20 uA) added 3 to 4 % of current error each
 
 Fix: the main replica was made 15 um wide (five 3 um fingers), and every nfet mirrored from the
 reference diode is now four times as long and as wide (16/4 um for 20 uA). With the extracted
-core, the load drop at the more loaded output spreads with a sigma of 34 mV over 30 samples at
-ff_cold, where the drop is largest, and the worst sample is 0.563 V against the 0.6 V row
-(``load_drop_mismatch``, sign-off run). Before the longer mirrors the same run gave a sigma of
-48 mV and a worst sample of 0.594 V. Most of what remains comes from the main replica (2.7 um\ :sup:`2` of
-gate at 1/5 of the main current), which could only be made larger with more replica current.
+core, the load drop at the more loaded output spreads with a sigma of 26 to 43 mV over 30
+samples at each of the five corners, and the worst of the 150 samples is 0.573 V (tt) against
+the 0.6 V row (``load_drop_mismatch``, sign-off run). At ff_cold, before the longer mirrors, the
+same samples gave a sigma of 48 mV and a worst sample of 0.594 V. By a hand estimate from the
+gate areas, most of what remains comes from the main replica (2.7 um\ :sup:`2` of gate at 1/5
+of the main current), which could only be made larger with more replica current.
 The differential offset sigma is 4.1 mV with the extracted core.
 
 Main current rises at the fast corner
@@ -236,9 +238,48 @@ as missed.
 Frozen operating point
 ----------------------
 
-The sizes froze with the bleed repair. The table gives the operating point on the schematic
-(``runs/optable.txt``). The bleed margins are the bottom device's drop and the cascode's
-drop, each less its vdsat.
+The sizes froze with the bleed repair. The core's devices are these (the netlists hold the
+rest):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 14 36
+
+   * - Device
+     - W/L (um)
+     - Fingers
+     - Role
+   * - Main, xm1 and xm2
+     - 75/0.18
+     - 25
+     - 2.2 mA, gm 18.4 mS
+   * - Aux, xa1 and xa2
+     - 60/0.18
+     - 30
+     - weak inversion, about 80 uA at code 4
+   * - Bleed bottom, xb1 and xb2
+     - 192/0.35
+     - 48
+     - 1.58 mA
+   * - Bleed cascode, xc1 and xc2
+     - 192/0.15
+     - 48
+     - own n-well on its source
+   * - Quad, xq1 to xq4
+     - 24/0.15
+     - 6
+     - 0.72 mA through the on switch
+   * - Loads, xrl1 and xrl2
+     - 4/6.6 res_high_po
+     - 2 segments
+     - 640 ohm
+   * - Last LO inverters
+     - 48/0.15 p, 10/0.15 n
+     - 12, 4
+     - ratioed, crossing lifted
+
+The next table gives the operating point on the schematic (``runs/optable.txt``). The bleed
+margins are the bottom device's drop and the cascode's drop, each less its vdsat.
 
 .. list-table::
    :header-rows: 1

@@ -42,7 +42,7 @@ ff_hot, except where the row holds at tt only. Nothing here comes from a model y
 | DSB noise figure, estimate (stretch) | at most 14 dB | 12.8 dB | 14.6 dB (ff_hot) | missed (stretch) |
 | IIP2 of the model (stretch) | at least +40 dBm | | | no model yet |
 | Load drop (project row) | at most 0.6 V | 0.46 V | 0.46 V (tt) | met |
-| Load drop, 30 mismatch samples at ff_cold (project row) | at most 0.6 V | | 0.56 V (sample 21) | met |
+| Load drop, 30 mismatch samples at each corner (project row) | at most 0.6 V | 0.57 V | 0.57 V (tt, sample 21) | met |
 | Bias loop peaking (project row) | at most 1 dB | 0 dB | 0 dB | met |
 | Quad gate excursion past a rail (project row) | at most 0.2 V | 0.11 V | 0.15 V (ss_cold) | met |
 | Quad gate oxide voltage (project row) | at most 1.98 V | 1.40 V | 1.58 V (ff_cold) | met |
@@ -94,7 +94,7 @@ extraction.
 list. `signoff/gunradar_mixer.toml` (kind models) runs every bench at the five locked corners
 with the core simulated from its extraction, and `signoff/mixer_core.toml` (kind analog) holds
 the drawn core to DRC, LVS and its flatness row. Besides the specification's rows, the project
-adds rows for the load drop (at every corner, and over 30 mismatch samples at ff_cold), the
+adds rows for the load drop (at every corner, and over 30 mismatch samples at each corner), the
 bias loop's peaking, and the quad gates' excursion past the rails and the largest voltage
 across a quad switch's gate oxide.
 
