@@ -91,10 +91,11 @@ from the sign-off run with the drawn core, the others from the schematic.
      - CI time over budget.
      - CI fails to land
      - Benches have their own settings, and faults aim at the zero-Doppler bench at tt. With the
-       core simulated from its extraction (292 single-finger devices against 22 instances) a
-       two-tone run takes about five minutes instead of 40 s. A whole CI run on eight cores
-       took 8.8 minutes and 53 CPU-minutes, so it needs at least 27 minutes on two cores. It
-       was not run on two cores again after the core was drawn.
+       core simulated from its extraction (364 single-finger devices against 22 instances) a
+       two-tone run takes about six minutes instead of 40 s, and the trim bench, two two-tone
+       runs in one deck, about nine. A whole CI run on eight cores took 10.9 minutes and 69
+       CPU-minutes, so it needs at least 35 minutes on two cores. It was not run on two cores
+       after the core was drawn.
      - ``runs/cpu.txt``, ``runs/ci.txt``
    * - R11
      - Corner closure and layout in one session.
