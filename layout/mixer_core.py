@@ -231,12 +231,13 @@ def centred(strip_count, length, centre=0):
 
 
 def trunk(x, y1, y2, boxes, width=400):
-    """Vertical met3 from y1 to y2, with via2 down onto each given met2 box that lies under it."""
+    """Vertical met3 from y1 to y2, with via2 down onto each of the given met2 boxes."""
     rect("met3", x - width // 2, y1 - 100, x + width // 2, y2 + 100)
     for bx1, by1, bx2, by2 in boxes:
         x1, x2 = max(x - width // 2 + 65, bx1 + 85), min(x + width // 2 - 65, bx2 - 85)
-        if x2 - x1 >= VIA2:
-            via2(x1, by1 + 40, x2, by2 - 40)
+        if x2 - x1 < VIA2:
+            raise ValueError(f"met2 box {bx1}..{bx2} does not reach the trunk at x = {x}")
+        via2(x1, by1 + 40, x2, by2 - 40)
 
 
 def strap(box, x):
@@ -374,12 +375,12 @@ for sign, source, drain in ((-1, "bp", "tp"), (1, "bn", "tn")):
     sides, strips = interleave(CASCODE_ROW, source, {"A": (drain, "top")})
     buses = [(source, 400, 1000), (drain, 2800, 3400)]
     w_cascode = CASCODE_W / CASCODE_NF
-    low = mos_row(cascode_x0[sign], y, "p", w_cascode, CASCODE_L, sides, strips, buses, short={source, drain})
-    high = mos_row(cascode_x0[sign], low.y2 + 2 * BAR_GAP + BAR_POLY, "p", w_cascode, CASCODE_L,
-                   ["bottom"] * len(sides), strips, buses, short={source, drain})
-    cascode[sign] = (low, high)
-    cascode_tap[sign] = tap_strip(low.x1, low.x2, high.y2 + 400, "n")
-    wells[sign] = (low.x1 - 180, low.y1 - 180, low.x2 + 180, cascode_tap[sign][3] + 5 + 180)
+    lower = mos_row(cascode_x0[sign], y, "p", w_cascode, CASCODE_L, sides, strips, buses, short={source, drain})
+    upper = mos_row(cascode_x0[sign], lower.y2 + 2 * BAR_GAP + BAR_POLY, "p", w_cascode, CASCODE_L,
+                    ["bottom"] * len(sides), strips, buses, short={source, drain})
+    cascode[sign] = (lower, upper)
+    cascode_tap[sign] = tap_strip(lower.x1, lower.x2, upper.y2 + 400, "n")
+    wells[sign] = (lower.x1 - 180, lower.y1 - 180, lower.x2 + 180, cascode_tap[sign][3] + 5 + 180)
     rect("nwell", *wells[sign])
 
 # last LO pull-ups beside the upper cascode rows, in the supply's well
@@ -446,10 +447,11 @@ for sign, p in ((-1, "p"), (1, "n")):
     t, b, i = "t" + p, "b" + p, "if_" + p
     phase = "ga" if sign < 0 else "gb"
     lo = "lo_a" if sign < 0 else "lo_b"
-    low, high = cascode[sign]
-    trunk(sign * TP_X, aux.bus[t][1], high.bus[t][3], [aux.bus[t], main.bus[t], quad.bus[t], low.bus[t], high.bus[t]])
-    trunk(sign * BP_X, low.bus[b][1], bleed[1].bus[b][3],
-          [cascode_tap[sign], low.bus[b], high.bus[b], bleed[0].bus[b], bleed[1].bus[b]])
+    lower, upper = cascode[sign]
+    trunk(sign * TP_X, aux.bus[t][1], upper.bus[t][3],
+          [aux.bus[t], main.bus[t], quad.bus[t], lower.bus[t], upper.bus[t]])
+    trunk(sign * BP_X, lower.bus[b][1], bleed[1].bus[b][3],
+          [cascode_tap[sign], lower.bus[b], upper.bus[b], bleed[0].bus[b], bleed[1].bus[b]])
     both = span(quad_p.bus[i], quad_n.bus[i])
     trunk(sign * IF_X, both[1], load_bus[i][3], [both, load_bus[i]])
 
@@ -459,7 +461,7 @@ for sign, p in ((-1, "p"), (1, "n")):
     trunk(sign * VSS_X[1], taps[0][1], taps[2][3], ground)
     down = pull_down[sign]
     centre = (down.x1 + down.x2) // 2
-    trunk(centre, taps[0][1], down.bus["vss"][3], ground + [down.bus["vss"]])
+    trunk(centre, taps[0][1], down.bus["vss"][3], taps[:3] + [down.bus["vss"]])
     trunk(sign * vdd_x, pull_up_tap[sign][1], load_bus["vdd"][3],
           [pull_up_tap[sign], pull_up[sign].bus["vdd"], taps[3], load_bus["vdd"]])
     trunk(sign * BLEED_VDD_X, bleed[0].bus["vdd"][1], taps[3][3], [bleed[0].bus["vdd"], bleed[1].bus["vdd"], taps[3]])
@@ -479,7 +481,7 @@ for sign, p in ((-1, "p"), (1, "n")):
     pin("g" + p, sign, strap(main.bar["top" if sign < 0 else "bottom"], sign * edge))
     pin("a" + p, sign, strap(aux.bar["top" if sign < 0 else "bottom"], sign * edge))
     pin("vbp", sign, strap(bleed[0].bar["top"], sign * edge))
-    pin("vbpc", sign, strap(low.bar["top"], sign * edge))
+    pin("vbpc", sign, strap(lower.bar["top"], sign * edge))
 
     # inner nets named for the benches' probes
     name(t, "met2", quad.bus[t])
