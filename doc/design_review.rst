@@ -93,7 +93,7 @@ from the sign-off run with the drawn core, the others from the schematic.
      - Benches have their own settings, and faults aim at the zero-Doppler bench at tt. With the
        core simulated from its extraction (364 single-finger devices against 22 instances) a
        two-tone run takes about six minutes instead of 40 s, and the trim bench, two two-tone
-       runs in one deck, about nine. A whole CI run on eight cores took 10.9 minutes and 69
+       runs in one deck, about nine. A whole CI run on eight cores took 10.7 minutes and 69
        CPU-minutes, so it needs at least 35 minutes on two cores. It was not run on two cores
        after the core was drawn.
      - ``runs/cpu.txt``, ``runs/ci.txt``
