@@ -22,10 +22,13 @@ tp with a narrow quad +4.6 dB), so the charge that tp swings through at RF is th
 The in-phase, expansive aux can only take the in-phase part out, which is worth about 0.6 dB.
 
 Fix: none yet. Three attempts are recorded under ``runs/attempts/`` (first cut, more headroom,
-less tp capacitance), and a wider trim range is in the third record. The best is 0.56 dB at
-code 4. The frozen design gives 0.39 dB on the schematic (``runs/trim_sweep.txt``) and 0.44 dB
-with the extracted core (trim bench, sign-off run), and the row stays in ``signoff/pending``. The row needs the quad side near +16 dBm,
-which at this gain and headroom means much less capacitance per milliampere at tp.
+less tp capacitance), each with its own sweep, and a wider trim range is in the third record.
+At the chosen code 4 the best is 0.56 dB (attempt 2). The best of any code in any record is
+0.65 dB, code 2 with the aux replica cut to w = 2.25 um (the follow-up in attempt 3), and
+attempt 2 reached 0.64 dB at code 7. The frozen design gives 0.39 dB on the schematic
+(``runs/trim_sweep.txt``) and 0.44 dB with the extracted core (trim bench, sign-off run), and
+the row stays in ``signoff/pending``. The row needs the quad side near +16 dBm, which at this
+gain and headroom means much less capacitance per milliampere at tp.
 
 Quad gates pass through a gap at each LO crossing
 --------------------------------------------------
