@@ -10,7 +10,7 @@ CASCODE_W, CASCODE_L, CASCODE_NF = 192, 0.15, 48
 QUAD_W, QUAD_L, QUAD_NF = 24, 0.15, 6
 LO_P_W, LO_P_L, LO_P_NF = 48, 0.15, 12
 LO_N_W, LO_N_L, LO_N_NF = 10, 0.15, 4
-LOAD_W, LOAD_L = 4, 6.6
+LOAD_SEGMENT_W, LOAD_L = 2.85, 10.225   # two parallel segments a load
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -153,7 +153,8 @@ def mos_row(x0, y0, kind, width, length, sides, strips, buses, short=()):
         mcon_x = row_of(MCON, MCON_SPACE, lx1, lx2)
         for x in mcon_x:
             rect("mcon", x - 85, c1, x + 85, c2)
-        m1 = (mcon_x[0] - 85 - 60, c1 - 60, mcon_x[-1] + 85 + 60, c2 + 60)
+        middle = (b1 + b2) // 2
+        m1 = (min(mcon_x[0] - 145, middle - 165), c1 - 60, max(mcon_x[-1] + 145, middle + 165), c2 + 60)
         rect("met1", *m1)
         rect("met2", *m1)
         via1(m1[0] + 85, m1[1] + 55, m1[2] - 85, m1[3] - 55)
@@ -265,14 +266,6 @@ def pin(net, sign, box):
     label(net, "met2", min(x, x - sign * 500), box[1], max(x, x - sign * 500), box[3])
 
 
-def reach(box, x):
-    """Runs a met2 track sideways until it lies under a trunk at x."""
-    x1, y1, x2, y2 = box
-    end = (min(x1, x - 200), y1, max(x2, x + 200), y2)
-    rect("met2", *end)
-    return end
-
-
 def span(left, right):
     """One box over two halves of a track bridged across the axis."""
     return (left[0], left[1], right[2], left[3])
@@ -302,22 +295,51 @@ def finger_order(pairs, mirrored, lone=False):
     return best[1]
 
 
+def island(x0, y, order, source, devices):
+    """One quad pair as rows on a common finger grid, with the diffusion broken where the order has a gap."""
+    unit = 2 * (LICON + 2 * LICON_GATE + nm(QUAD_L))
+    rows, start = [], 0
+    for part in order.split("."):
+        sides, strips = interleave(part, source, devices)
+        rows.append(mos_row(x0 + start * unit, y, "n", QUAD_W / QUAD_NF, QUAD_L, sides, strips,
+                            [(source, 300, 900), ("if_p", 1700, 2100), ("if_n", 2900, 3300)]))
+        start += len(part) + 1
+    pair = Row()
+    pair.x1, pair.x2, pair.y1, pair.y2 = rows[0].x1, rows[-1].x2, rows[0].y1, rows[0].y2
+    rect("nsdm", pair.x1 - 125, pair.y1 - 125, pair.x2 + 125, pair.y2 + 125)
+    pair.bus = {net: span(rows[0].bus[net], rows[-1].bus[net]) for net in rows[0].bus}
+    pair.bar = {side: span(rows[0].bar[side], rows[-1].bar[side]) for side in rows[0].bar}
+    for box in pair.bus.values():
+        rect("met2", *box)
+    for box in pair.bar.values():
+        rect("met1", *box)
+        rect("met2", *box)
+    return pair
+
+
 MAIN_ORDER = finger_order(MAIN_NF // 2, True, lone=MAIN_NF % 2 == 1)
 AUX_ORDER = finger_order(AUX_NF // 2, True)
 BLEED_ORDER = finger_order(BLEED_NF // 4, True)     # two rows
-QUAD_ORDER = finger_order(QUAD_NF // 2, False)
+
+# Three pairs of fingers each cannot share one centroid in a row of six, so the middle of seven
+# places stays empty: both switches of a pair then centre on the pair, and neither takes both ends.
+QUAD_ORDER = "ABB.AAB"
+
+# Each LO phase is symmetric about the axis by itself, so that it couples alike to the tp and tn sides.
+PULL_UP_ORDER = "AB" * (LO_P_NF // 4) + "BA" * (LO_P_NF // 4)
+PULL_DOWN_ORDER = "AB" * (LO_N_NF // 4)             # left half, mirrored on the right
 LOAD_ORDER = "dABBAd"       # d: dummy segment, both ends on vss
-LOAD_SEGMENT_W = LOAD_W / 2  # two parallel segments a load
 
 # floorplan (nm)
 TAP_GAP = 800               # diffusion to tap where a gate bar lies between
+QUAD_GAP = 2000             # tap to quad diffusion, which keeps the gb bar off the gp bar below
 PAIR_GAP = 1200             # between the p and n islands of a pair
-LO_GAP = 2000               # between a cascode's well and the LO pull-up beside it
 CASCODE_GAP = 2400          # between the two cascodes' wells
 WELL_SPACE = 1300           # n-wells on different nets
+PULL_DOWN_GAP = 1000        # pull-up diffusion to the pull-downs beside it, across the well edge
 SEGMENT_GAP = 600
 EDGE_MARGIN = 600
-TP_X, BP_X, IF_X = 2000, 4000, 1000
+TP_X, BP_X, IF_X, GA_X = 2000, 4000, 1000, 3000
 VSS_X = (5000, 10500)
 BLEED_VDD_X = 10000
 
@@ -327,14 +349,9 @@ def left_of(x2, strip_count, length):
     return x2 - 40 - LICON - (strip_count - 1) * (LICON + 2 * LICON_GATE + nm(length))
 
 
-# x extents: cascodes either side of the axis, the LO pull-ups outboard of them
 CASCODE_ROW = "A" * (CASCODE_NF // 4)
 cascode_x0 = {-1: left_of(-CASCODE_GAP // 2, 2 * len(CASCODE_ROW) + 1, CASCODE_L), 1: CASCODE_GAP // 2 + 40}
-cascode_x2 = CASCODE_GAP // 2 + 2 * len(CASCODE_ROW) * (LICON + 2 * LICON_GATE + nm(CASCODE_L)) + LICON + 80
-pull_up_x0 = {-1: left_of(-cascode_x2 - LO_GAP, LO_P_NF + 1, LO_P_L), 1: cascode_x2 + LO_GAP + 40}
-pull_up_x2 = cascode_x2 + LO_GAP + 80 + LICON + LO_P_NF * (LICON + 2 * LICON_GATE + nm(LO_P_L))
-lo_x = pull_up_x2 + 1000
-half = max(-centred(2 * len(BLEED_ORDER) + 1, BLEED_L) + 40, lo_x + 600)
+half = -centred(2 * len(BLEED_ORDER) + 1, BLEED_L) + 40
 edge = half + EDGE_MARGIN
 n_devices = {"A": ("tp", "top"), "B": ("tn", "bottom")}
 
@@ -350,26 +367,59 @@ main = mos_row(centred(len(strips), MAIN_L), taps[-1][3] + 5 + TAP_GAP, "n", MAI
                sides, strips, [("tn", 200, 600), ("vss", 1050, 1950), ("tp", 2400, 2800)], short={"tp", "tn"})
 taps.append(tap_strip(-half, half, main.y2 + TAP_GAP, "p"))
 
-# quad, two interdigitated pairs
-y = taps[-1][3] + 5 + TAP_GAP
-sides, strips = interleave(QUAD_ORDER, "tp", {"A": ("if_p", "top"), "B": ("if_n", "bottom")})
-quad_p = mos_row(left_of(-PAIR_GAP // 2, len(strips), QUAD_L), y, "n", QUAD_W / QUAD_NF, QUAD_L, sides, strips,
-                 [("tp", 300, 900), ("if_p", 1700, 2100), ("if_n", 2900, 3300)])
-sides, strips = interleave(QUAD_ORDER[::-1], "tn", {"A": ("if_n", "top"), "B": ("if_p", "bottom")})
-quad_n = mos_row(PAIR_GAP // 2 + 40, y, "n", QUAD_W / QUAD_NF, QUAD_L, sides, strips,
-                 [("tn", 300, 900), ("if_p", 1700, 2100), ("if_n", 2900, 3300)])
-for box in [span(quad_p.bus[net], quad_n.bus[net]) for net in ("if_p", "if_n")]:
-    rect("met2", *box)
-for box in [span(quad_p.bar[side], quad_n.bar[side]) for side in ("top", "bottom")]:
-    rect("met1", *box)
-    rect("met2", *box)
+# quad, two pairs mirrored about the axis with ga on the upper bars and gb on the lower
+y = taps[-1][3] + 5 + QUAD_GAP
+quad_p = island(left_of(-PAIR_GAP // 2, 2 * len(QUAD_ORDER) + 1, QUAD_L), y, QUAD_ORDER, "tp",
+                {"A": ("if_p", "top"), "B": ("if_n", "bottom")})
+quad_n = island(PAIR_GAP // 2 + 40, y, QUAD_ORDER[::-1], "tn", {"A": ("if_n", "top"), "B": ("if_p", "bottom")})
+
+# Both IF buses run over both pairs, so that they shield tp and tn alike.
+for net in ("if_p", "if_n"):
+    both = (quad_p.bus["tp"][0], quad_p.bus[net][1], quad_n.bus["tn"][2], quad_p.bus[net][3])
+    quad_p.bus[net] = quad_n.bus[net] = both
+    rect("met2", *both)
+gate = {}
+for phase, side in (("ga", "top"), ("gb", "bottom")):
+    gate[phase] = span(quad_p.bar[side], quad_n.bar[side])
+    rect("met1", *gate[phase])
+    rect("met2", *gate[phase])
 
 # A substrate tap above the quad, as below it, so that both LO gate bars face ground.
-y_tap = quad_p.y2 + TAP_GAP
-quad_tap = tap_strip(-cascode_x2 - 180, cascode_x2 + 180, y_tap, "p")
+quad_tap = tap_strip(-half, half, quad_p.y2 + TAP_GAP, "p")
+
+# last LO inverters on the axis: pull-ups in a well of their own, pull-down halves either side
+y = quad_tap[3] + 5 + TAP_GAP
+lo_devices = {"A": ("ga", "top"), "B": ("gb", "bottom")}
+lo_buses = [("ga", 1000, 1400), ("gb", 1750, 2150)]
+sides, strips = interleave(PULL_UP_ORDER, "vdd", lo_devices)
+pull_up = mos_row(centred(len(strips), LO_P_L), y, "p", LO_P_W / LO_P_NF, LO_P_L, sides, strips,
+                  lo_buses + [("vdd", 2800, 3400)])
+pull_down = {}
+for sign, order in ((-1, PULL_DOWN_ORDER), (1, PULL_DOWN_ORDER[::-1])):
+    sides, strips = interleave(order, "vss", lo_devices)
+    end = pull_up.x1 - PULL_DOWN_GAP
+    x0 = left_of(end, len(strips), LO_N_L) if sign < 0 else -end + 40
+    pull_down[sign] = mos_row(x0, y, "n", LO_N_W / LO_N_NF, LO_N_L, sides, strips, lo_buses + [("vss", 150, 650)])
+lo_line = {phase: span(pull_down[-1].bus[phase], pull_down[1].bus[phase]) for phase in ("ga", "gb")}
+for box in lo_line.values():
+    rect("met2", *box)
+
+# LO inputs: lo_b joins the lower bars, lo_a the upper ones, and each runs to both sides
+lo_b = (-edge, pull_up.bar["bottom"][1], edge, pull_up.bar["bottom"][3])
+lo_a = (-edge, pull_up.bar["top"][1], edge, pull_up.bar["top"][3])
+for box in (lo_a, lo_b):
+    rect("met1", *box)
+    rect("met2", *box)
+for down in pull_down.values():
+    x1, y1, x2, y2 = down.bar["top"]
+    rect("met1", x1, y1, x2, lo_a[3])
+    rect("met2", x1, y1, x2, lo_a[3])
+lo_tap = tap_strip(pull_up.x1, pull_up.x2, lo_a[3] + 200, "n")
+lo_well = (pull_up.x1 - 180, pull_up.y1 - 180, pull_up.x2 + 180, lo_tap[3] + 5 + 180)
+rect("nwell", *lo_well)
 
 # cascodes, each two rows from one gate bar in a well of its own tied to its source
-y = y_tap + TAP_H + TAP_GAP
+y = lo_well[3] + WELL_SPACE + 180
 cascode, cascode_tap, wells = {}, {}, {}
 for sign, source, drain in ((-1, "bp", "tp"), (1, "bn", "tn")):
     sides, strips = interleave(CASCODE_ROW, source, {"A": (drain, "top")})
@@ -383,22 +433,6 @@ for sign, source, drain in ((-1, "bp", "tp"), (1, "bn", "tn")):
     wells[sign] = (lower.x1 - 180, lower.y1 - 180, lower.x2 + 180, cascode_tap[sign][3] + 5 + 180)
     rect("nwell", *wells[sign])
 
-# last LO pull-ups beside the upper cascode rows, in the supply's well
-pull_up, pull_down, pull_up_tap = {}, {}, {}
-for sign, phase in ((-1, "ga"), (1, "gb")):
-    sides, strips = interleave("A" * (LO_P_NF // 2), "vdd", {"A": (phase, "top")})
-    pull_up[sign] = mos_row(pull_up_x0[sign], cascode[sign][1].y1, "p", LO_P_W / LO_P_NF, LO_P_L, sides, strips,
-                            [("vdd", 400, 1000), (phase, 2800, 3300)])
-    pull_up_tap[sign] = tap_strip(pull_up[sign].x1, pull_up[sign].x2, cascode[sign][0].y1, "n")
-
-# last LO pull-downs, in the quad's band below their pull-ups
-for sign, phase in ((-1, "ga"), (1, "gb")):
-    sides, strips = interleave("A" * (LO_N_NF // 2), "vss", {"A": (phase, "bottom")})
-    end = -cascode_x2 - LO_GAP // 2 - 1000
-    x0 = left_of(end, len(strips), LO_N_L) if sign < 0 else -end + 40
-    pull_down[sign] = mos_row(x0, quad_p.y1, "n", LO_N_W / LO_N_NF, LO_N_L, sides, strips,
-                              [("vss", 200, 800), (phase, 1500, 1900)])
-
 # bleeding sources, two rows hanging from one shared gate bar, in the supply's well
 y = wells[1][3] + WELL_SPACE + 180 + 200
 sides, strips = interleave(BLEED_ORDER, "vdd", {"A": ("bp", "top"), "B": ("bn", "top")})
@@ -411,9 +445,6 @@ bleed.append(mos_row(centred(len(strips), BLEED_L), y, "p", w_bleed, BLEED_L, ["
 taps.append(tap_strip(-half, half, bleed[1].y2 + 400, "n"))
 supply_well_top = taps[-1][3] + 5 + 180
 rect("nwell", -half - 180, wells[1][3] + WELL_SPACE, half + 180, supply_well_top)
-for sign in (-1, 1):
-    inner = wells[sign][2] + WELL_SPACE if sign > 0 else wells[sign][0] - WELL_SPACE
-    rect("nwell", inner, wells[sign][1], sign * (half + 180), wells[1][3] + WELL_SPACE)
 
 # loads, segments side by side over the substrate, with a tap below
 taps.append(tap_strip(-half, half, supply_well_top + 600, "p"))
@@ -430,8 +461,7 @@ outer = [x for x, kind in zip(load_x, LOAD_ORDER) if kind != "d"]
 for net, (b1, b2) in low.items():
     load_bus[net] = (outer[0] + 50, b1, outer[-1] + segment_w - 50, b2)
     rect("met2", *load_bus[net])
-vdd_x = (pull_up[1].x1 + pull_up[1].x2) // 2
-load_bus["vdd"] = (-vdd_x - 300, high[0], vdd_x + 300, high[1])
+load_bus["vdd"] = (-BLEED_VDD_X - 300, high[0], BLEED_VDD_X + 300, high[1])
 rect("met2", *load_bus["vdd"])
 for x, kind, (bottom, top) in zip(load_x, LOAD_ORDER, heads):
     if kind == "d":
@@ -441,41 +471,36 @@ for x, kind, (bottom, top) in zip(load_x, LOAD_ORDER, heads):
     via1(bottom[0] + 85, b1 + 55, bottom[2] - 85, b2 - 55)
     via1(top[0] + 85, high[0] + 55, top[2] - 85, high[1] - 55)
 
+# LO phases down to the quad gates: gb on the axis between the pairs, ga either side of it
+trunk(0, gate["gb"][1], lo_line["gb"][3], [gate["gb"], lo_line["gb"]])
+for sign in (-1, 1):
+    trunk(sign * GA_X, gate["ga"][1], lo_line["ga"][3], [gate["ga"], lo_line["ga"]])
+
+# supply from the pull-ups' well up through the bleeding sources to the loads, on the axis
+supply = [pull_up.bus["vdd"], lo_tap, bleed[0].bus["vdd"], bleed[1].bus["vdd"], taps[3], load_bus["vdd"]]
+trunk(0, pull_up.bus["vdd"][1], load_bus["vdd"][3], supply)
+
 # trunks between the rows, mirrored about the axis
 for sign, p in ((-1, "p"), (1, "n")):
     quad = quad_p if sign < 0 else quad_n
     t, b, i = "t" + p, "b" + p, "if_" + p
-    phase = "ga" if sign < 0 else "gb"
-    lo = "lo_a" if sign < 0 else "lo_b"
     lower, upper = cascode[sign]
     trunk(sign * TP_X, aux.bus[t][1], upper.bus[t][3],
           [aux.bus[t], main.bus[t], quad.bus[t], lower.bus[t], upper.bus[t]])
     trunk(sign * BP_X, lower.bus[b][1], bleed[1].bus[b][3],
           [cascode_tap[sign], lower.bus[b], upper.bus[b], bleed[0].bus[b], bleed[1].bus[b]])
-    both = span(quad_p.bus[i], quad_n.bus[i])
-    trunk(sign * IF_X, both[1], load_bus[i][3], [both, load_bus[i]])
+
+    # Both IF trunks start at the lower bus, so that their met3 shades tp and tn alike.
+    trunk(sign * IF_X, quad.bus["if_p"][1], load_bus[i][3], [quad.bus[i], load_bus[i]])
 
     # substrate and n-well
     ground = taps[:3] + [aux.bus["vss"], main.bus["vss"]]
     trunk(sign * VSS_X[0], taps[0][1], quad_tap[3], ground + [quad_tap])
     trunk(sign * VSS_X[1], taps[0][1], taps[2][3], ground)
     down = pull_down[sign]
-    centre = (down.x1 + down.x2) // 2
-    trunk(centre, taps[0][1], down.bus["vss"][3], taps[:3] + [down.bus["vss"]])
-    trunk(sign * vdd_x, pull_up_tap[sign][1], load_bus["vdd"][3],
-          [pull_up_tap[sign], pull_up[sign].bus["vdd"], taps[3], load_bus["vdd"]])
-    trunk(sign * BLEED_VDD_X, bleed[0].bus["vdd"][1], taps[3][3], [bleed[0].bus["vdd"], bleed[1].bus["vdd"], taps[3]])
-
-    # LO phase from its inverter to the quad gates, ga on the top bar and gb on the bottom
-    x = sign * (cascode_x2 + LO_GAP // 2)
-    bar = span(quad_p.bar["top" if sign < 0 else "bottom"], quad_n.bar["top" if sign < 0 else "bottom"])
-    gate = strap(bar, x + sign * 200)
-    trunk(x, min(gate[1], down.bus[phase][1]), pull_up[sign].bus[phase][3],
-          [gate, reach(down.bus[phase], x), reach(pull_up[sign].bus[phase], x)])
-    lo_low = strap(down.bar["bottom"], sign * edge)
-    lo_high = strap(pull_up[sign].bar["top"], sign * (lo_x + 200))
-    trunk(sign * lo_x, lo_low[1], lo_high[3], [lo_low, lo_high])
-    pin(lo, sign, lo_low)
+    trunk((down.x1 + down.x2) // 2, quad_tap[1], down.bus["vss"][3], [quad_tap, down.bus["vss"]])
+    trunk(sign * BLEED_VDD_X, bleed[0].bus["vdd"][1], load_bus["vdd"][3],
+          [bleed[0].bus["vdd"], bleed[1].bus["vdd"], taps[3], load_bus["vdd"]])
 
     # gate inputs and bias out to the sides
     pin("g" + p, sign, strap(main.bar["top" if sign < 0 else "bottom"], sign * edge))
@@ -486,10 +511,13 @@ for sign, p in ((-1, "p"), (1, "n")):
     # inner nets named for the benches' probes
     name(t, "met2", quad.bus[t])
     name(b, "met2", cascode_tap[sign])
-    name(phase, "met2", gate)
 
 rect("met1", *span(cascode[-1][0].bar["top"], cascode[1][0].bar["top"]))
 rect("met2", *span(cascode[-1][0].bar["top"], cascode[1][0].bar["top"]))
+name("ga", "met2", gate["ga"])
+name("gb", "met2", gate["gb"])
+pin("lo_a", -1, lo_a)
+pin("lo_b", 1, lo_b)
 label("vss", "met2", *taps[0])
 label("vdd", "met2", *load_bus["vdd"])
 label("if_p", "met2", *load_bus["if_p"])

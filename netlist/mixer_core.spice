@@ -22,8 +22,10 @@ xq3 if_n ga tn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=2
 xq4 if_p gb tn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * loads
-xrl1 vdd if_p vss sky130_fd_pr__res_high_po w=4 l=6.6 $ 640 ohm, load drop plus IF swing well below the switch threshold
-xrl2 vdd if_n vss sky130_fd_pr__res_high_po w=4 l=6.6
+xrl1a vdd if_p vss sky130_fd_pr__res_high_po w=2.85 l=10.225 $ two in parallel give 640 ohm with the heads, load drop plus IF swing well below the switch threshold
+xrl1b vdd if_p vss sky130_fd_pr__res_high_po w=2.85 l=10.225
+xrl2a vdd if_n vss sky130_fd_pr__res_high_po w=2.85 l=10.225
+xrl2b vdd if_n vss sky130_fd_pr__res_high_po w=2.85 l=10.225
 
 * last LO inverters, ratioed so the phases cross high
 xlap ga lo_a vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ strong pull-up, also supplies the quad channel charge
