@@ -1,7 +1,8 @@
 * gunradar mixer input network: termination, coupling and gate bias
 .subckt input_network rf_p rf_n gp gn ap an vbm vba vss
 
-xrt rf_p rf_n vss sky130_fd_pr__res_high_po w=10 l=1.8 $ 100 ohm differential termination, wide to keep the head resistance small
+xrta rf_p rf_n vss sky130_fd_pr__res_high_po w=5.73 l=2.305 $ two in parallel give the 100 ohm differential termination with the heads, at the widest characterised width
+xrtb rf_p rf_n vss sky130_fd_pr__res_high_po w=5.73 l=2.305
 
 * coupling, top plate on the gate side
 xcgp gp rf_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about 8 times the main gate
