@@ -32,7 +32,7 @@ build/gds/mixer_core.gds: layout/mixer_core.py
 
 # recorded runs, committed as text with the command that made them
 recorded: runs/optable.txt runs/level.txt runs/gm.txt runs/trim_sweep.txt runs/settle.txt \
-          runs/flatness.txt runs/lo.txt runs/cpu.txt runs/crossings.txt
+          runs/flatness.txt runs/lo.txt runs/cpu.txt runs/crossings.txt runs/coupling.txt
 
 runs/optable.txt:
 	{ echo "# signoff sim $(RECORD) optable --schematic"; signoff sim $(RECORD) optable --schematic; } > $@
@@ -72,6 +72,12 @@ runs/crossings.txt: build/gds/mixer_core.gds
 	  echo "# signoff sim runs/crossings.toml flatness doppler twotone --corner $(CROSSINGS) (extracted core)"; \
 	  signoff sim runs/crossings.toml flatness doppler twotone --corner $(CROSSINGS); \
 	  echo "# exit status $$?"; } > $@
+
+# LO coupling balance of the extracted core, C(ga, x) - C(gb, x) in fF
+runs/coupling.txt: build/gds/mixer_core.gds
+	signoff extract signoff/mixer_core.toml mixer_core > /dev/null
+	{ echo "# signoff extract signoff/mixer_core.toml mixer_core && $(PYTHON) -m meas.coupling build/extracted/mixer_core.spice"; \
+	  $(PYTHON) -m meas.coupling build/extracted/mixer_core.spice; } > $@
 
 # CPU seconds of each bench at one corner, one ngspice thread each
 runs/cpu.txt: build/gds/mixer_core.gds
