@@ -176,6 +176,25 @@ cascodes, made four times wider and taller for the bleed headroom, bring it to 6
 present layout. The extracted core gives 14.2 dB of gain at tt against 14.8 dB on the
 schematic, and 4.2 dBm of IIP3 against 3.7 dBm (twotone bench, sign-off run and schematic run).
 
+Quad and resistors off their matching rules
+-------------------------------------------
+
+The quad pairs were drawn in the order ABBABA, whose switch centroids lie 0.66 of a finger
+apart, and the two pairs were mirror images, so a gradient across the core gave offsets of the
+same sign in both. The loads were drawn as 2 um segments and the termination was 10 um wide,
+and neither is among the widths for which the kit characterises res_high_po (0.35, 0.69, 1.41,
+2.85 and 5.73 um).
+
+Cause: three pairs of fingers a switch cannot share one centroid in a row of six places, and
+the resistor widths had been chosen for the head resistance alone.
+
+Fix: each pair now leaves the middle of seven places empty (ABB, gap, AAB), so both switches
+centre on the pair and neither takes both ends of the row. Each load is two parallel segments of
+2.85 by 10.225 um in the order dummy, A, B, B, A, dummy, and the termination is two parallel
+devices of 5.73 by 2.305 um. A DC run of the devices alone with the kit's models at tt gives
+640 ohm and 100.0 ohm with the heads, where the old loads gave 623 ohm drawn and 626 ohm in the
+schematic. The load drop is therefore 0.47 V at tt, 0.01 V more than before (headroom bench).
+
 Less quad current at the slow corners after extraction
 ------------------------------------------------------
 
@@ -193,21 +212,59 @@ The rows keep their margins at ss_cold (gain 15.9 dB, IIP3 +1.8 dBm), so nothing
 Offset of the extracted core
 ----------------------------
 
-The doppler bench with the extracted core shows the same offset added to all four phases at
-tt, which the schematic does not have. This is a systematic offset. After the cascodes moved
-into their own wells it grew from 3.9 to 9.8 mV (a run of the doppler bench at tt).
+With the LO running and no RF, the extracted core gave a systematic IF offset that the schematic
+does not have: 3.5 mV at tt and 2.4 to 3.6 mV over the corners (offset bench, nominal runs, see
+the table below). A first repair had already moved the cascode wells' taps away from the upper
+quad gate bar, which took the offset down from 9.8 mV (doppler bench at tt).
 
-Cause of the growth: the cascode wells' taps, on bp and bn, lay just above the quad, beside the
-upper gate bar that carries ga. The extraction gave 3.0 fF from ga to bp and 1.5 fF to bn, and
-almost nothing from gb, whose bar faces the substrate tap below the quad. The LO edges thus
-kicked the two high-impedance bleed nodes unequally.
+Cause: the two LO phases coupled unequally to the two sides of the core. The last inverter of
+ga sat on the tp side and that of gb on the tn side, each with a trunk beside its side's
+cascode, and the mirror of that layout exchanged ga with gb as well as tp with tn. An LO edge
+kicks tp and tn through the wiring capacitance of both phases. When C(ga, x) - C(gb, x) is
+the same for x = tp and tn, the kick is common mode. Here it was -0.08 fF for tp and -0.39 fF
+for tn, -0.12 fF for gp against nothing for gn (the gp bar faced the gb bar across the tap
+below the quad), and +0.17 fF for bp against -0.10 fF for bn (coupling measurement on the
+extraction of that layout). Because the quad exchanges the outputs at the same edges, the
+kicks of both half periods add up in if_p, where mirror images would have cancelled. The
+couplings to if_p and if_n do not matter, since the 2 pF loads hold the IF outputs.
 
-Fix: a substrate tap now lies above the quad as well, so both gate bars face ground, and the
-cascode wells are tapped at their far side. ga couples 0.2 fF to bp, and the offset is back to
-3.5 mV at tt. The rest has not been traced. The two LO phases still reach the quad on different
-gate bars (ga on the upper bars, near the if_n bus, and gb on the lower ones, near the tp and tn
-bus), so ga couples 1.0 fF to if_n against 0.6 fF to if_p. The offset row judges the spread
-over 30 samples (4.1 mV), not this mean.
+Fix: each LO phase is now symmetric about the axis on its own. The last inverters sit on the
+axis between the quad and the cascodes, the pull-ups in an n-well of their own and the
+pull-downs in two halves either side, and lo_a and lo_b run out to both sides of the core. gb
+reaches the lower quad bars on the axis between the two pairs, and ga reaches the upper bars by
+two trunks either side of it. Two details were needed on top of that. Both IF buses run over
+both pairs, and both IF trunks start at the lower bus, because the if_p trunk reaching 1.2 um
+further down over the tp pair alone left 0.05 fF between the sides. The quad also sits 2 um
+above the tap below it, which takes the gb bar's coupling to gp from 0.10 to 0.04 fF. The
+differences between the sides are now 0.0003 fF for tp and tn, nothing for bp and bn or ap and
+an, and 0.022 fF for gp and gn (``runs/coupling.txt``).
+
+.. list-table:: IF offset of the nominal circuit, extracted core (offset bench, no mismatch)
+   :header-rows: 1
+
+   * - Layout
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - LO phases on either side (mV)
+     - 3.50
+     - 3.44
+     - 3.57
+     - 3.37
+     - 2.39
+   * - LO phases on the axis (mV)
+     - 0.08
+     - 0.06
+     - 0.09
+     - 0.10
+     - 0.05
+
+The figures come from ``signoff sim signoff/gunradar_mixer.toml offset --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0``. The project row ``if_offset_nominal`` holds the
+nominal offset within 1 mV at every corner. Over 30 mismatch samples at tt the sigma is 3.96 mV
+(4.1 mV before), from ``signoff sim signoff/gunradar_mixer.toml offset --corner tt``.
 
 Flatness read the aux input's coupling
 --------------------------------------
