@@ -5,7 +5,8 @@ The architecture (*gunradar mixer: architecture*) was reviewed before design wor
 keeps each fault that was shown, how the design answers it, and the run or test that covers
 it. Runs named ``runs/*.txt`` are make targets (``make recorded``) whose text output is
 committed. A second review of the architecture added cases C1 and C2, and a review of the first
-cut of the netlists, benches and measurement code added V1 to V7. Figures marked extracted come
+cut of the netlists, benches and measurement code added V1 to V7, and a review of the drawn and
+extracted core added V8 to V12. Figures marked extracted come
 from the sign-off run with the drawn core, the others from the schematic.
 
 .. list-table::
@@ -178,3 +179,37 @@ from the sign-off run with the drawn core, the others from the schematic.
        1.58 V across its gate oxide. Rows hold the excursion to 0.2 V, below the point where
        the inverters' drain junctions would conduct, and the oxide voltage to 1.98 V.
      - ``gate_peak`` bench, rows quad_gate_excursion and quad_gate_oxide
+   * - V9
+     - The extracted core has a systematic IF offset of 3.5 mV at tt with no mismatch. Removing
+       the extracted capacitors on ga and gb takes it to 0.36 mV. ga and gb couple unequally
+       to the two sides (C(ga, x) - C(gb, x) is -0.08 fF for tp and -0.39 fF for tn), and the
+       mirror of the layout exchanged ga with gb as well as tp with tn, so the kicks added in
+       if_p.
+     - eats offset budget
+     - Each last LO inverter sits on the axis and each phase is its own mirror image. Both IF
+       trunks start at the same bus, and the quad sits 2 um above the tap below it. The
+       sides now differ by 0.0003 fF (tp, tn) and 0.022 fF (gp, gn), and the nominal offset is
+       0.05 to 0.10 mV over the corners (extracted). A project row holds it within 1 mV at every
+       corner.
+     - ``runs/coupling.txt`` (``meas/coupling.py``, ``tests/test_coupling.py``), row
+       if_offset_nominal
+   * - V10
+     - The trim row's pending reason gave a best of 0.56 dB, while attempt 2 reached 0.64 dB
+       at code 7 and the follow-up of attempt 3 0.65 dB at code 2. Attempt 2 pointed at a sweep
+       file that now holds the frozen design's sweep.
+     - misleads a reader
+     - Each attempt record holds its own sweep. The pending row gives the best figure at the
+       chosen code (0.56 dB, attempt 2) and the best of any code (0.65 dB, attempt 3) with
+       the record of each.
+     - ``runs/attempts/``, ``signoff/pending``
+   * - V12
+     - The quad order ABBABA is not common-centroid (centroids 5.83 and 5.17 finger pitches),
+       and the two pairs are mirror images, so a gradient's offsets add. The loads (2 um
+       segments) and the termination (10 um) are not at widths the kit characterises for
+       res_high_po.
+     - eats offset and model accuracy
+     - Each quad pair is ABB, gap, AAB, so both switches share the pair's centroid. The loads
+       are two parallel 2.85 by 10.225 um segments with dummies (640 ohm), the termination two
+       parallel 5.73 by 2.305 um devices (100 ohm), both values from a DC run of the devices
+       alone. LVS matches, and the offset sigma over 30 samples at tt is 3.96 mV (extracted).
+     - ``signoff/mixer_core.toml`` (DRC, LVS), ``offset`` bench

@@ -67,19 +67,26 @@ against at least 0.16 V at the locked corners.
 ## Layout
 
 `layout/mixer_core.py` draws the core with klayout.db from layers, because the kit's PCells do
-not load here. The core is 42.8 by 50.7 um. From the bottom up it holds a substrate tap, the aux
-row, the main row, the quad in two interdigitated islands with the last LO pull-downs beside
-them, a second substrate tap, the two cascodes in n-wells of their own (tied to bp and bn) with
-the LO pull-ups outboard of them, two rows of bleeding sources in the supply's n-well, and the
-loads. The main, aux and bleed pairs interleave pairs of fingers in orders that map onto
-themselves when mirrored with p and n exchanged, so their centroids coincide (bleed) or lie
-0.04 (main) and 0.13 (aux) of a finger apart. The cascodes are mirror images about the axis.
-Each load is two 2 um segments in parallel, in the order dummy, A, B, B, A, dummy. One met3
-trunk on each side joins the drains on tp and tn.
+not load here. The core is 31.7 by 62.5 um. From the bottom up it holds a substrate tap, the aux
+row, the main row, the quad with the halves of the last LO pull-downs either side, the last LO
+pull-ups in an n-well of their own on the axis, the two cascodes in n-wells of their own (tied
+to bp and bn), two rows of bleeding sources in the supply's n-well, and the loads. The main,
+aux and bleed pairs interleave pairs of fingers in orders that map onto themselves when
+mirrored with p and n exchanged, so their centroids coincide (bleed) or lie 0.04 (main) and
+0.13 (aux) of a finger apart. Each quad pair leaves the middle of seven places empty (ABB, gap,
+AAB), so both switches share the pair's centroid and neither takes both ends of the row. Each
+load is two parallel 2.85 by 10.225 um segments in the order dummy, A, B, B, A, dummy, at one of
+the kit's characterised res_high_po widths.
+
+Each last LO inverter sits on the differential axis, so ga and gb each map onto themselves in
+the mirror and couple alike to the tp and tn sides. On the extraction C(ga, x) - C(gb, x)
+differs between the two sides by 0.0003 fF for tp and tn and 0.022 fF for gp and gn
+(`runs/coupling.txt`), and the nominal IF offset is within 0.11 mV at every corner (offset
+bench, extracted core; design notes, Offset of the extracted core).
 
 `signoff run signoff/mixer_core.toml` checks DRC (the kit's KLayout deck and Magic), LVS
 (Magic and netgen) and the core's flatness row on the extraction. The extraction holds 364
-single-finger devices and gives 62 fF of wiring on each of tp and tn and 20 fF on each IF
+single-finger devices and gives 65 fF of wiring on each of tp and tn and 25 fF on each IF
 output. tp, tn, bp, bn, ga and gb carry text labels, so the benches can probe them on the
 extraction.
 
