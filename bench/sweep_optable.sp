@@ -1,4 +1,4 @@
-gunradar mixer operating point: tp, quad current, IF common mode, main headroom
+gunradar mixer operating point: tp, quad current, IF common mode, main headroom, load-drop replica
 .include bench/mixer.inc
 
 .include bench/lo_held.inc
@@ -22,6 +22,16 @@ let vbpc = v(xdut.vbpc)
 let bleed_bottom_margin = {vdd} - v(xdut.xcore.bp) - abs(@m.xdut.xcore.xb1.msky130_fd_pr__pfet_01v8[vdsat])
 let bleed_cascode_margin = v(xdut.xcore.bp) - tp - abs(@m.xdut.xcore.xc1.msky130_fd_pr__pfet_01v8[vdsat])
 let replica_drain_error = rs - tp
+
+* load-drop loop: its replica side against the core
+let replica_tp = v(xdut.xbias.replica_tp)
+let replica_drop = {vdd} - v(xdut.xbias.replica_if)
+let replica_tp_error = replica_tp - tp
+let replica_drop_error = replica_drop - load_drop
+let replica_quad = @m.xdut.xbias.xqs.msky130_fd_pr__nfet_01v8[id]*1e3
+let drop_loop_error = (v(xdut.xbias.drop_ref) - v(xdut.xbias.sense))*4e3
+let vbp = v(xdut.vbp)
+let amp_out = v(xdut.xbias.amp_out)
 echo "tp_v = $&tp"
 echo "replica_rs_v = $&rs"
 echo "if_cm_v = $&if_cm"
@@ -36,5 +46,13 @@ echo "vbpc_v = $&vbpc"
 echo "bleed_bottom_margin_v = $&bleed_bottom_margin"
 echo "bleed_cascode_margin_v = $&bleed_cascode_margin"
 echo "replica_drain_error_v = $&replica_drain_error"
+echo "replica_tp_v = $&replica_tp"
+echo "replica_drop_v = $&replica_drop"
+echo "replica_tp_error_v = $&replica_tp_error"
+echo "replica_drop_error_v = $&replica_drop_error"
+echo "replica_quad_ma = $&replica_quad"
+echo "drop_loop_error_mv = $&drop_loop_error"
+echo "vbp_v = $&vbp"
+echo "amp_out_v = $&amp_out"
 .endc
 .end
