@@ -47,7 +47,7 @@ save v(vdd) v(if_p) v(if_n)
 let samples_per_cycle = 8
 let t_lo = 1/2.45e9
 let t_step = t_lo/samples_per_cycle
-let cycles = 1102
+let cycles = 1225
 let t_stop = cycles*t_lo
 tran $&t_step $&t_stop
 linearize

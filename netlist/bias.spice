@@ -102,10 +102,10 @@ xsb1 sense vss vss sky130_fd_pr__res_high_po w=0.5 l=100
 
 * error amplifier
 xet amp_tail p0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ three units, 10 uA
-xe1 amp_mirror drop_ref amp_tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ weak inversion; small enough that the divider pole stays above 20 MHz
+xe1 amp_mirror drop_ref amp_tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ small, so the divider pole stays well above the loop bandwidth
 xe2 amp_out sense amp_tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xe3 amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, for output resistance and the loop's DC gain
 xe4 amp_out amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcc amp_out vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, the loop's dominant pole, 4 to 10 MHz closed-loop bandwidth
+xcc amp_out vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 0.4 pF, the dominant pole: 6 to 14 MHz closed loop, no peaking
 
 .ends bias
