@@ -1,10 +1,6 @@
 * gunradar mixer bias: main, aux and bleed biases from the 20 uA reference, main and bleed each set by a replica loop
 .subckt bias vdd vss iref trim0 trim1 trim2 vbm vba vbp vbpc
 
-* core load segment
-.param load_w = 2
-.param load_l = 6.6
-
 * reference and mirrors
 xn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference diode, long for mirror accuracy
 xn1 p0 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA into the pfet reference
@@ -67,11 +63,10 @@ xqs replica_if vdd replica_tp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.1
 
 * replica load
 * Three of the core's load segments in series (each 1280 ohm, two of them make the 640 ohm
-* load), so the replica follows the load over its corner and temperature. Set load_w and
-* load_l to the core's segment.
-xql1 vdd replica_load1 vss sky130_fd_pr__res_high_po w={load_w} l={load_l}
-xql2 replica_load1 replica_load2 vss sky130_fd_pr__res_high_po w={load_w} l={load_l}
-xql3 replica_load2 replica_if vss sky130_fd_pr__res_high_po w={load_w} l={load_l}
+* load), so the replica follows the load over its corner and temperature.
+xql1 vdd replica_load1 vss sky130_fd_pr__res_high_po w=2.85 l=10.225
+xql2 replica_load1 replica_load2 vss sky130_fd_pr__res_high_po w=2.85 l=10.225
+xql3 replica_load2 replica_if vss sky130_fd_pr__res_high_po w=2.85 l=10.225
 
 * drop reference
 * drop_ref = (vdd + replica_tp)/8, and the sense divider below gives replica_if/4, so the loop
