@@ -118,6 +118,118 @@ crossing, and the quad current stays between 0.66 and 0.84 mA on the schematic
 (``runs/optable.txt``, ``runs/crossings.txt``). The ``bias_loop`` bench injects a current step
 and an AC current into d, and the response into vbm shows no peaking at any corner.
 
+IF common mode followed the resistor corner
+-------------------------------------------
+
+Over the crossings the load drop (vdd less the IF common mode, quad held in one state) spanned
+0.36 to 0.565 V on the schematic. With the extracted core at ff, -40 C, 1.98 V and
+high-resistance loads, 10 of the 30 mismatch samples of ``load_drop_mismatch`` went past 0.6 V
+(worst 0.711 V, sigma 44 mV), and 2 of 30 did at ff, 85 C, 1.62 V with high-resistance loads
+(worst 0.628 V, 0.12 V from that corner's 0.752 V switch threshold).
+
+Cause: the quad current was the open-loop difference of the mirrored main and bleed currents,
+so it carried every mirror error, and the res_high_po loads turned it into a drop that moved
+with their own corner (534 to 745 ohm over the locked corners).
+
+Fix: a second loop in the bias block sets vbp. A replica of one core side at 1/5 of its width
+(main device on vbm, aux device on vba, bleed device and cascode with 4 um fingers and the
+cascode in its own well, one quad finger with its gate at vdd, and three of the load's 2 um
+segments in series) carries about 0.12 mA of quad current. Its switch runs at the quad's
+current density, so the replica's tp sits 6 to 15 mV below the core's and the main replica sees
+the main device's drain voltage. An error amplifier (a pfet pair at 10 uA with an nfet mirror)
+compares a quarter of the replica's IF node with (vdd + replica tp)/8, both taken from
+dividers of like res_high_po segments. The loop thus holds the replica's drop at half of the
+on switch's gate-source voltage. Like any ratio of like resistors this ignores the resistor
+corner and temperature, and because it follows the switch threshold rather than the supply, the
+replica's drop stays between 0.45 and 0.53 V over the corners and crossings, where a fixed share
+of the supply alone would move by 0.1 V between 1.62 and 1.98 V. The amplifier drives the controlled part of the sink under the vbp diode, a 4 kohm
+degenerated nfet on bpr beside a fixed 75 uA mirror, so vbp stays a low-impedance diode node
+and the vbpc generator is unchanged. A 0.4 pF MIM at the amplifier output is the dominant pole.
+The divider in front of the amplifier adds a pole of its own, so the input pair is kept small
+(16/1 um). The bleed scales by 4.8 (48 fingers against 10) where the main device scales by 5,
+so the core's quad current is 4.8 times the replica's plus about 90 uA, and the replica's drop
+reads 0.03 to 0.06 V above the core's (optable on the schematic).
+
+The next table gives the load drop after the fix. The nominal figures and the 30 mismatch
+samples come from the headroom bench with the extracted core (sign-off configuration for the
+locked corners, ``runs/crossings.toml`` for the crossings), and the start-up time from the
+``startup`` bench with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Corner
+     - Load drop (V)
+     - Worst of 30 samples (V)
+     - Start-up (ns)
+   * - tt
+     - 0.441
+     - 0.529
+     - 282
+   * - ss_hot
+     - 0.413
+     - 0.502
+     - 378
+   * - ss_cold
+     - 0.417
+     - 0.517
+     - 382
+   * - ff_cold
+     - 0.426
+     - 0.517
+     - 247
+   * - ff_hot
+     - 0.412
+     - 0.483
+     - 345
+   * - ss, 85 C, 1.62 V, low-resistance loads
+     - 0.416
+     - not run
+     - 362
+   * - ss, -40 C, 1.62 V, low-resistance loads
+     - 0.423
+     - not run
+     - 325
+   * - ff, -40 C, 1.98 V, high-resistance loads
+     - 0.431
+     - 0.543
+     - 341
+   * - ff, 85 C, 1.62 V, high-resistance loads
+     - 0.416
+     - 0.501
+     - 376
+
+The nominal drop now spans 0.41 to 0.44 V. The sigma over 30 samples is 26 to 44 mV, and most
+of it is still the main replica's mismatch: five 3 um fingers against the core's 25 give about
+2.3 % sigma of the main current at ff_cold (a check of the two devices alone), while the
+amplifier's offset and the dividers add about 5 mV. The replica and amplifier cost 0.83 mW
+(13.6 mW in total at tt, power bench, against 12.8 mW before). With the drop held, the
+high-resistance crossings get less quad current (0.55 mA at ff, 85 C, 1.62 V, schematic), so
+the bleed cascode there keeps only 0.03 V above its vdsat (0.05 V before) and the IIP3 at
+ff, -40 C, 1.98 V falls from +1.1 to +0.0 dBm (twotone bench on the crossings, extracted core).
+At tt the two-tone gives 14.2 dB and +3.8 dBm, and at ss_cold 15.9 dB and +1.9 dBm (sign-off
+configuration, extracted core).
+
+The ``bias_loop`` bench now also injects a 0.5 uA step and an AC current into the amplifier
+output, with the main loop closed, and reads vbp. The response shows no peaking at any corner
+or crossing, a closed-loop bandwidth of 6 to 14 MHz and at most 1.3 % overshoot. The main
+loop's response is unchanged. The two loops meet only at vbm, which the load-drop loop reads
+and never drives.
+
+The bias has no start-up circuit. Every current is mirrored from the reference, the main
+loop's node d is pulled up by its pfet mirror as soon as the reference conducts, and the
+amplifier output starts at ground, where the controlled sink is off and the fixed sink gives
+about three quarters of the bleed current. While vbm is still low the replica carries no quad
+current and the amplifier holds its output low. Once the main devices conduct, the replica's
+drop rises past the reference and the amplifier raises the sink. The ``startup`` bench ramps the
+supply, the reference and the LO from zero in 20 ns, starting from the operating point of the
+unpowered circuit, and finds when the means over whole LO cycles of the quad current and the
+IF common mode stay within 2 % of their final values. The reference node and the main loop take
+most of the time (vbm charges the main gates' coupling capacitors through the gate bias
+resistors), and the load-drop loop settles within about 80 ns after them. The row
+``startup_settling`` holds the result to 1 us, about 2.5 times the slowest corner.
+
 Gain close to its limit at ff_hot
 ---------------------------------
 

@@ -77,7 +77,7 @@ xql3 replica_load2 replica_if vss sky130_fd_pr__res_high_po w={load_w} l={load_l
 * drop_ref = (vdd + replica_tp)/8, and the sense divider below gives replica_if/4, so the loop
 * holds the replica's drop at half the on switch's gate-source voltage (vdd - tp). That drop
 * follows the switch threshold rather than the supply, so it keeps its distance to the
-* threshold and moves by less than 0.05 V over the supply range.
+* threshold, and like resistors take the resistor corner out.
 xrt1 vdd ref_top1 vss sky130_fd_pr__res_high_po w=0.5 l=100
 xrt2 ref_top1 ref_top2 vss sky130_fd_pr__res_high_po w=0.5 l=100
 xrt3 ref_top2 ref_top3 vss sky130_fd_pr__res_high_po w=0.5 l=100
