@@ -72,6 +72,9 @@ runs/crossings.txt: build/gds/mixer_core.gds
 	  echo "# signoff sim runs/crossings.toml flatness doppler twotone --corner $(CROSSINGS) (extracted core)"; \
 	  signoff sim runs/crossings.toml flatness doppler twotone --corner $(CROSSINGS); \
 	  echo "# exit status $$?"; \
+	  echo "# signoff sim runs/crossings.toml bias_loop startup --corner $(CROSSINGS) (extracted core)"; \
+	  signoff sim runs/crossings.toml bias_loop startup --corner $(CROSSINGS); \
+	  echo "# exit status $$?"; \
 	  echo "# signoff sim runs/crossings.toml headroom --corner ff_cold_reshigh,ff_hot_reshigh --samples 30 (extracted core)"; \
 	  signoff sim runs/crossings.toml headroom --corner ff_cold_reshigh,ff_hot_reshigh --samples 30; \
 	  echo "# exit status $$?"; } > $@
