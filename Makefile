@@ -5,7 +5,7 @@ RECORD  := runs/recorded.toml
 CORNER  ?= tt
 BENCH   ?= twotone
 PYTHON  ?= python3
-BENCHES := twotone trim doppler flatness offset power noise headroom bias_loop gate_peak
+BENCHES := twotone trim doppler flatness offset power noise headroom bias_loop gate_peak startup
 
 .PHONY: test sim signoff lock gds recorded plots clean
 
@@ -72,8 +72,8 @@ runs/crossings.txt: build/gds/mixer_core.gds
 	  echo "# signoff sim runs/crossings.toml flatness doppler twotone --corner $(CROSSINGS) (extracted core)"; \
 	  signoff sim runs/crossings.toml flatness doppler twotone --corner $(CROSSINGS); \
 	  echo "# exit status $$?"; \
-	  echo "# signoff sim runs/crossings.toml bias_loop startup --corner $(CROSSINGS) (extracted core)"; \
-	  signoff sim runs/crossings.toml bias_loop startup --corner $(CROSSINGS); \
+	  echo "# signoff sim runs/crossings.toml bias_loop startup headroom --corner $(CROSSINGS) (extracted core)"; \
+	  signoff sim runs/crossings.toml bias_loop startup headroom --corner $(CROSSINGS); \
 	  echo "# exit status $$?"; \
 	  echo "# signoff sim runs/crossings.toml headroom --corner ff_cold_reshigh,ff_hot_reshigh --samples 30 (extracted core)"; \
 	  signoff sim runs/crossings.toml headroom --corner ff_cold_reshigh,ff_hot_reshigh --samples 30; \

@@ -25,9 +25,11 @@ Fix: none yet. Three attempts are recorded under ``runs/attempts/`` (first cut, 
 less tp capacitance), each with its own sweep, and a wider trim range is in the third record.
 At the chosen code 4 the best is 0.56 dB (attempt 2). The best of any code in any record is
 0.65 dB, code 2 with the aux replica cut to w = 2.25 um (the follow-up in attempt 3), and
-attempt 2 reached 0.64 dB at code 7. The frozen design gives 0.39 dB on the schematic
-(``runs/trim_sweep.txt``) and 0.44 dB with the extracted core (trim bench, sign-off run), and
-the row stays in ``signoff/pending``. The row needs the quad side near +16 dBm, which at this
+attempt 2 reached 0.64 dB at code 7. Before the load-drop loop and the layout rework the
+design gave 0.39 dB on the schematic and 0.44 dB with the extracted core. The present design
+gives -0.19 dB on the schematic (``runs/trim_sweep.txt``, where code 1 is the best at 0.04 dB)
+and -0.16 dB with the extracted core (trim bench, sign-off run), and the row stays in
+``signoff/pending``. The row needs the quad side near +16 dBm, which at this
 gain and headroom means much less capacitance per milliampere at tp.
 
 Quad gates pass through a gap at each LO crossing
@@ -89,12 +91,13 @@ and the reference mirrors (4/1 um at 20 uA) added 3 to 4 % of current error each
 Fix: the main replica was made 15 um wide (five 3 um fingers), and every nfet mirrored from the
 reference diode is now four times as long and as wide (16/4 um for 20 uA). With the extracted
 core, the load drop at the more loaded output spreads with a sigma of 26 to 43 mV over 30
-samples at each of the five corners, and the worst of the 150 samples is 0.573 V (tt) against
-the 0.6 V row (``load_drop_mismatch``, sign-off run). At ff_cold, before the longer mirrors, the
+samples at each of the five corners, and the worst of the 150 samples was 0.573 V (tt) against
+the 0.6 V row (``load_drop_mismatch``, sign-off run). With the load-drop loop that came later
+the worst is 0.508 V (tt, sample 19, present sign-off run). At ff_cold, before the longer mirrors, the
 same samples gave a sigma of 48 mV and a worst sample of 0.594 V. By a hand estimate from the
 gate areas, most of what remains comes from the main replica (2.7 um\ :sup:`2` of gate at 1/5
 of the main current), which could only be made larger with more replica current.
-The differential offset sigma is 4.1 mV with the extracted core.
+The differential offset sigma is 3.5 mV with the extracted core (present sign-off run).
 
 Main current rises at the fast corner
 -------------------------------------
@@ -136,7 +139,7 @@ with their own corner (534 to 745 ohm over the locked corners).
 
 Fix: a second loop in the bias block sets vbp. A replica of one core side at 1/5 of its width
 (main device on vbm, aux device on vba, bleed device and cascode with 4 um fingers and the
-cascode in its own well, one quad finger with its gate at vdd, and three of the load's 2 um
+cascode in its own well, one quad finger with its gate at vdd, and three of the load's 2.85 um
 segments in series) carries about 0.12 mA of quad current. Its switch runs at the quad's
 current density, so the replica's tp sits 6 to 15 mV below the core's and the main replica sees
 the main device's drain voltage. An error amplifier (a pfet pair at 10 uA with an nfet mirror)
@@ -154,9 +157,9 @@ so the core's quad current is 4.8 times the replica's plus about 90 uA, and the 
 reads 0.03 to 0.06 V above the core's (optable on the schematic).
 
 The next table gives the load drop after the fix. The nominal figures and the 30 mismatch
-samples come from the headroom bench with the extracted core (sign-off configuration for the
-locked corners, ``runs/crossings.toml`` for the crossings), and the start-up time from the
-``startup`` bench with the extracted core.
+samples come from the headroom bench with the extracted core (the sign-off run for the locked
+corners, ``runs/crossings.txt`` for the crossings), and the start-up time from the ``startup``
+bench with the extracted core in the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -168,51 +171,51 @@ locked corners, ``runs/crossings.toml`` for the crossings), and the start-up tim
      - Start-up (ns)
    * - tt
      - 0.441
-     - 0.529
-     - 282
+     - 0.508
+     - 273
    * - ss_hot
-     - 0.413
-     - 0.502
-     - 378
+     - 0.412
+     - 0.484
+     - 367
    * - ss_cold
-     - 0.417
-     - 0.517
-     - 382
+     - 0.416
+     - 0.499
+     - 383
    * - ff_cold
      - 0.426
-     - 0.517
-     - 247
+     - 0.494
+     - 240
    * - ff_hot
      - 0.412
-     - 0.483
-     - 345
+     - 0.466
+     - 335
    * - ss, 85 C, 1.62 V, low-resistance loads
-     - 0.416
+     - 0.415
      - not run
-     - 362
+     - 347
    * - ss, -40 C, 1.62 V, low-resistance loads
-     - 0.423
+     - 0.422
      - not run
-     - 325
+     - 313
    * - ff, -40 C, 1.98 V, high-resistance loads
      - 0.431
-     - 0.543
-     - 341
+     - 0.517
+     - 342
    * - ff, 85 C, 1.62 V, high-resistance loads
      - 0.416
-     - 0.501
-     - 376
+     - 0.482
+     - 367
 
-The nominal drop now spans 0.41 to 0.44 V. The sigma over 30 samples is 26 to 44 mV, and most
+The nominal drop now spans 0.41 to 0.44 V. The sigma over 30 samples is 29 to 50 mV, and most
 of it is still the main replica's mismatch: five 3 um fingers against the core's 25 give about
 2.3 % sigma of the main current at ff_cold (a check of the two devices alone), while the
 amplifier's offset and the dividers add about 5 mV. The replica and amplifier cost 0.83 mW
-(13.6 mW in total at tt, power bench, against 12.8 mW before). With the drop held, the
-high-resistance crossings get less quad current (0.55 mA at ff, 85 C, 1.62 V, schematic), so
+(13.7 mW in total at tt, power bench, against 12.8 mW before). With the drop held, the
+high-resistance crossings get less quad current (0.53 mA at ff, 85 C, 1.62 V, schematic), so
 the bleed cascode there keeps only 0.03 V above its vdsat (0.05 V before) and the IIP3 at
-ff, -40 C, 1.98 V falls from +1.1 to +0.0 dBm (twotone bench on the crossings, extracted core).
-At tt the two-tone gives 14.2 dB and +3.8 dBm, and at ss_cold 15.9 dB and +1.9 dBm (sign-off
-configuration, extracted core).
+ff, -40 C, 1.98 V falls from +1.1 to -0.5 dBm (twotone bench on the crossings, extracted core).
+With the layout rework as well, the two-tone gives 14.4 dB and +3.3 dBm at tt, and 16.1 dB and
++1.5 dBm at ss_cold (sign-off run, extracted core).
 
 The ``bias_loop`` bench now also injects a 0.5 uA step and an AC current into the amplifier
 output, with the main loop closed, and reads vbp. The response shows no peaking at any corner
@@ -245,8 +248,8 @@ the rest is RF current lost into the main device's output conductance, which dou
 
 Fix: once the quad current stopped rising at the fast corners, the loads went from 575 to
 640 ohm (l = 6.6 um) and the quad from 16 to 24 um, which gives the switches more gm against the
-main device's output conductance. With the extracted core ff_hot now gives 11.35 dB and tt
-14.2 dB (sign-off run). The wider quad adds capacitance on tp, and the schematic IIP3 at ss_hot
+main device's output conductance. With the extracted core ff_hot then gave 11.35 dB and tt
+14.2 dB (sign-off run of that layout). The wider quad adds capacitance on tp, and the schematic IIP3 at ss_hot
 fell from +2.5 to +1.6 dBm.
 
 Measures that printed nothing
@@ -287,9 +290,10 @@ Cause: every drain strip on tp ran its met1 over the full finger height, and the
 a finger layout adds about 14 fF to the substrate on its own.
 
 Fix: the drain met1 of the tp and tn strips stops at the met2 bus, which gave 47 fF. The
-cascodes, made four times wider and taller for the bleed headroom, bring it to 62 fF in the
-present layout. The extracted core gives 14.2 dB of gain at tt against 14.8 dB on the
-schematic, and 4.2 dBm of IIP3 against 3.7 dBm (twotone bench, sign-off run and schematic run).
+cascodes, made four times wider and taller for the bleed headroom, brought it to 62 fF, and
+the layout with the LO inverters on the axis has 65 fF. The extracted core gives 14.4 dB of
+gain and +3.3 dBm of IIP3 at tt against 15.0 dB and +3.2 dBm on the schematic (twotone bench,
+sign-off run, and the schematic run in ``runs/settle.txt``).
 
 Quad and resistors off their matching rules
 -------------------------------------------
@@ -378,8 +382,10 @@ an, and 0.022 fF for gp and gn (``runs/coupling.txt``).
 
 The figures come from ``signoff sim signoff/gunradar_mixer.toml offset --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0``. The project row ``if_offset_nominal`` holds the
-nominal offset within 1 mV at every corner. Over 30 mismatch samples at tt the sigma is 3.96 mV
-(4.1 mV before), from ``signoff sim signoff/gunradar_mixer.toml offset --corner tt``.
+nominal offset within 1 mV at every corner. Over 30 mismatch samples at tt the sigma was
+3.96 mV with this layout and the bias as it was (4.1 mV before), from ``signoff sim
+signoff/gunradar_mixer.toml offset --corner tt``, and it is 3.5 mV with the load-drop loop as
+well (sign-off run).
 
 Flatness read the aux input's coupling
 --------------------------------------
@@ -392,7 +398,7 @@ Cause: the specification's figure is the IF output network alone, and the aux pa
 the input.
 
 Fix: the bench now drives a differential AC current into tp and tn with the RF input quiet and
-reads the IF output. The response is 0.65 to 0.72 dB lower at 30 MHz than at 1 MHz over the
+reads the IF output. The response is 0.67 to 0.76 dB lower at 30 MHz than at 1 MHz over the
 corners (extracted), from the 2 pF loads against the 640 ohm loads and the switch resistance.
 
 Noise figure referred to the circuit temperature
@@ -410,8 +416,8 @@ as missed.
 Frozen operating point
 ----------------------
 
-The sizes froze with the bleed repair. The core's devices are these (the netlists hold the
-rest):
+The sizes froze again after the load-drop loop and the layout rework. The core's devices are
+these (the netlists hold the rest):
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +438,7 @@ rest):
    * - Bleed bottom, xb1 and xb2
      - 192/0.35
      - 48
-     - 1.58 mA
+     - 1.6 mA, set by the load-drop loop
    * - Bleed cascode, xc1 and xc2
      - 192/0.15
      - 48
@@ -440,10 +446,10 @@ rest):
    * - Quad, xq1 to xq4
      - 24/0.15
      - 6
-     - 0.72 mA through the on switch
-   * - Loads, xrl1 and xrl2
-     - 4/6.6 res_high_po
-     - 2 segments
+     - 0.67 mA through the on switch
+   * - Loads, xrl1a to xrl2b
+     - 2.85/10.225 res_high_po
+     - 2 in parallel
      - 640 ohm
    * - Last LO inverters
      - 48/0.15 p, 10/0.15 n
@@ -451,7 +457,8 @@ rest):
      - ratioed, crossing lifted
 
 The next table gives the operating point on the schematic (``runs/optable.txt``). The bleed
-margins are the bottom device's drop and the cascode's drop, each less its vdsat.
+margins are the bottom device's drop and the cascode's drop, each less its vdsat. The replica
+rows compare the load-drop loop's replica with the core.
 
 .. list-table::
    :header-rows: 1
@@ -466,45 +473,45 @@ margins are the bottom device's drop and the cascode's drop, each less its vdsat
      - ff_hot
    * - Main current
      - mA
-     - 2.21
-     - 2.17
+     - 2.22
+     - 2.18
      - 2.14
-     - 2.30
-     - 2.20
+     - 2.32
+     - 2.21
    * - Bleed current
      - mA
-     - 1.58
-     - 1.58
+     - 1.63
+     - 1.66
      - 1.55
-     - 1.57
-     - 1.57
+     - 1.66
+     - 1.59
    * - Quad current, one switch
      - mA
-     - 0.72
      - 0.67
-     - 0.66
-     - 0.84
-     - 0.72
+     - 0.60
+     - 0.65
+     - 0.77
+     - 0.70
    * - tp
      - V
      - 0.83
-     - 0.64
+     - 0.66
      - 0.61
-     - 1.02
+     - 1.03
      - 0.72
    * - Replica drain less tp
      - V
-     - -0.017
-     - 0.002
+     - -0.024
+     - -0.011
      - -0.003
-     - -0.059
-     - -0.021
+     - -0.069
+     - -0.024
    * - Main vds less vdsat
      - V
-     - 0.69
-     - 0.47
+     - 0.70
+     - 0.48
      - 0.49
-     - 0.94
+     - 0.95
      - 0.58
    * - vbpc
      - V
@@ -515,29 +522,43 @@ margins are the bottom device's drop and the cascode's drop, each less its vdsat
      - 0.34
    * - Bleed bottom margin
      - V
-     - 0.29
-     - 0.25
-     - 0.18
-     - 0.23
-     - 0.22
+     - 0.28
+     - 0.24
+     - 0.17
+     - 0.21
+     - 0.21
    * - Bleed cascode margin
      - V
-     - 0.21
-     - 0.19
+     - 0.20
+     - 0.18
      - 0.41
      - 0.32
      - 0.16
    * - Load drop
      - V
+     - 0.44
      - 0.46
-     - 0.50
      - 0.47
-     - 0.45
-     - 0.41
-   * - Switch threshold less load drop
-     - V
-     - 0.37
-     - 0.30
      - 0.42
      - 0.41
+   * - Replica tp less tp
+     - V
+     - -0.010
+     - -0.008
+     - -0.009
+     - -0.012
+     - -0.011
+   * - Replica drop less load drop
+     - V
+     - 0.051
+     - 0.034
+     - 0.041
+     - 0.063
+     - 0.051
+   * - Switch threshold less load drop
+     - V
+     - 0.39
      - 0.34
+     - 0.42
+     - 0.44
+     - 0.35

@@ -23,8 +23,8 @@ from the sign-off run with the drawn core, the others from the schematic.
        1 and 30 MHz) instead of the IF network.
      - breaks if_flatness
      - The figure is taken from an AC current into tp and tn (V5), with the LO pins held at vdd
-       and vss. From the pins the same network reads +14.8 to +18.8 dB, from the gates -0.04 to
-       +0.09 dB, from the drains -0.65 to -0.73 dB (schematic).
+       and vss. From the pins the same network reads +14.8 to +18.8 dB, from the gates -0.05 to
+       +0.08 dB, from the drains -0.61 to -0.70 dB (schematic).
      - ``flatness`` bench; ``runs/flatness.txt``
    * - R2
      - tp is set by the LO high level, not by the budget, so the quad current and the
@@ -33,31 +33,33 @@ from the sign-off run with the drawn core, the others from the schematic.
      - Budget from tp = vdd - Vgs of the on switch. The main replica sits under a replica
        switch with its gate at vdd, and its loop node is shifted above vbm so that the
        replica drain can follow tp when tp is above vbm (design notes). DC table over the
-       corners and crossings: tp 0.61 to 1.02 V, quad current 0.66 to 0.84 mA, main
-       vds - vdsat at least 0.47 V.
+       corners and crossings: tp 0.59 to 1.05 V, quad current 0.53 to 0.86 mA, main
+       vds - vdsat at least 0.46 V (schematic).
      - ``runs/optable.txt``, ``runs/crossings.txt``
    * - R3
      - An unratioed LO crossing lets tp sag at ss_cold.
      - eats IIP3 margin
-     - Last inverters ratioed (pfet 48 um, nfet 10 um). The crossing is 1.14 V at ss_cold but
-       0.92 V at ss_hot, and tp still sags to 0.54 V at the ss corners, because the switches
+     - Last inverters ratioed (pfet 48 um, nfet 10 um). The crossing is 1.15 V at ss_cold but
+       0.92 V at ss_hot, and tp still sags to 0.57 V at the ss corners, because the switches
        need their gates about 0.8 V above tp. A crossing at vdd removes the sag but costs
        1.2 dB of gain and IIP3 (design notes), so it was not taken.
      - ``runs/lo.txt``
    * - R4
      - Quad current below the peak RF current at the test level.
      - breaks iip3 at cold corners
-     - Quad current 0.72 mA at tt and at least 0.66 mA at every corner. The least current fed
-       to a pair over the -25 dBm window is 0.21 mA at tt, 0.19 mA at ss_cold and 0.17 mA at
-       ff_cold, and it reaches zero only at -20 dBm.
+     - Quad current 0.67 mA at tt and 0.60 to 0.77 mA over the corners. With the load drop
+       held by the bias loop (V8) it is 0.53 mA at the ff, 85 C, 1.62 V crossing with
+       high-resistance loads, under the 0.6 mA budget. The least current fed to a pair over
+       the -25 dBm window is 0.18 mA at tt, 0.18 mA at ss_cold and 0.13 mA at ff_cold, and it
+       reaches zero only at -20 dBm (schematic).
      - ``runs/level.txt`` (tt, ss_cold, ff_cold, schematic)
    * - R5
      - Aux current and trim step mis-sized, and the quad caps the trim effect.
      - breaks iip3_over_trim_off
      - Main at its most negative g3 (-56 mA/V3), trim unit sized so the DC g3 cancels
-       between codes 3 and 4. The quad side still caps the trim effect below 1 dB (0.39 dB
-       on the schematic with the sizes frozen). The row is unmet after three recorded
-       attempts.
+       between codes 3 and 4. The quad side still caps the trim effect below 1 dB (-0.19 dB
+       on the schematic and -0.16 dB extracted with the present sizes). The row is unmet
+       after three recorded attempts.
      - ``runs/gm.txt``, ``runs/trim_sweep.txt``, ``runs/attempts/``
    * - R6
      - A model gain fitted from DC sweeps misses the RF losses.
@@ -68,9 +70,9 @@ from the sign-off run with the drawn core, the others from the schematic.
    * - R7
      - Numerical floor and start-up leakage in the two-tone window.
      - breaks iip3 and trim
-     - reltol 1e-5, 1 ps step, 30 ns settling. IIP3 moves 0.07 dB at tt and 0.12 dB at
+     - reltol 1e-5, 1 ps step, 30 ns settling. IIP3 moves 0.05 dB at tt and 0.11 dB at
        ss_cold between 20 and 30 ns of settling. The IM3 slope between -35 and -25 dBm at tt
-       is 3.2:1 and IIP3 falls from +4.6 to +3.7 dBm, which points at fifth-order distortion
+       is 3.2:1 and IIP3 falls from +4.1 to +3.2 dBm, which points at fifth-order distortion
        rather than a numerical floor (the floor would raise low-level IM3).
      - ``runs/settle.txt``, ``runs/level.txt``
    * - R8
@@ -80,7 +82,9 @@ from the sign-off run with the drawn core, the others from the schematic.
        (res low at ss cold, res high at ff cold and 1.98 V, res high at ff hot) were run with
        the extracted core. The fast and cold crossing with high-resistance loads missed the
        IIP3 row (-4.4 dBm on the schematic) before the main replica was mended. Now the
-       least gain is 11.9 dB and the least IIP3 +1.1 dBm over the four (extracted).
+       least gain is 12.1 dB and the least IIP3 -0.5 dBm over the four (extracted). The
+       IIP3 there fell from +1.1 dBm when the load-drop loop (V8) took quad current away at
+       high-resistance loads.
      - ``runs/crossings.txt``
    * - R9
      - Zero-Doppler figure from a stale or wrongly combined measure.
@@ -160,14 +164,14 @@ from the sign-off run with the drawn core, the others from the schematic.
        (20 kohm with about 0.4 pF), +0.09 dB at code 4 against -0.19 dB at code 0.
      - wrong figure for if_flatness
      - The flatness bench drives a differential AC current into tp and tn with the RF input
-       quiet, so only the quad, loads and IF load enter. -0.65 to -0.72 dB over the corners
+       quiet, so only the quad, loads and IF load enter. -0.67 to -0.76 dB over the corners
        (extracted).
      - ``flatness`` bench; ``runs/flatness.txt`` (pins, gates and drains)
    * - V6
      - The gain margin at ff_hot is 0.55 dB on the schematic before layout capacitance.
      - breaks conversion_gain after extraction
      - Loads 640 ohm and a 24 um quad before the sizes froze. With the drawn core, whose tp
-       carries 62 fF of wiring, ff_hot gives 11.35 dB of gain and 11.45 dB at zero Doppler
+       carries 65 fF of wiring, ff_hot gives 11.53 dB of gain and 11.63 dB at zero Doppler
        (extracted).
      - ``twotone`` and ``doppler`` benches
    * - V7
@@ -179,6 +183,20 @@ from the sign-off run with the drawn core, the others from the schematic.
        1.58 V across its gate oxide. Rows hold the excursion to 0.2 V, below the point where
        the inverters' drain junctions would conduct, and the oxide voltage to 1.98 V.
      - ``gate_peak`` bench, rows quad_gate_excursion and quad_gate_oxide
+   * - V8
+     - Over the crossings the nominal load drop spans 0.36 to 0.565 V, because the quad current
+       is the open-loop difference of the mirrored main and bleed currents and the loads follow
+       the resistor corner. At ff, -40 C, 1.98 V with high-resistance loads 10 of 30 mismatch
+       samples exceed the 0.6 V row (worst 0.711 V), and at ff, 85 C, 1.62 V with
+       high-resistance loads 2 of 30 (worst 0.628 V).
+     - breaks a project row at crossings
+     - A second loop in the bias sets vbp from a 1/5 replica of one whole side (main, aux,
+       cascoded bleed in its own well, an on switch at the quad's density, three load segments)
+       against half the switch's gate-source voltage, taken from like res_high_po. The nominal
+       drop is 0.41 to 0.44 V at the corners (extracted), and every sample of the 30 at both
+       crossings is under 0.6 V. Both loops show no peaking with the other closed.
+     - ``headroom`` bench (rows load_drop, load_drop_mismatch), ``bias_loop`` bench (rows
+       bias_loop_peaking, drop_loop_peaking), ``runs/optable.txt``, ``runs/crossings.txt``
    * - V9
      - The extracted core has a systematic IF offset of 3.5 mV at tt with no mismatch. Removing
        the extracted capacitors on ga and gb takes it to 0.36 mV. ga and gb couple unequally
@@ -202,6 +220,18 @@ from the sign-off run with the drawn core, the others from the schematic.
        chosen code (0.56 dB, attempt 2) and the best of any code (0.65 dB, attempt 3) with
        the record of each.
      - ``runs/attempts/``, ``signoff/pending``
+   * - V11
+     - Start-up is not shown. Every current is mirrored from the reference, but no run shows the
+       bias coming up from zero supply, and V8 adds a second loop.
+     - unshown start-up
+     - The ``startup`` bench ramps the supply, the reference and the LO from zero in 20 ns,
+       starting from the operating point of the unpowered circuit, and times the cycle means of
+       the quad current and the IF common mode into 2 % of their final values. Both loops come
+       up without a start-up circuit (design notes, IF common mode followed the resistor corner).
+       Both figures settle in 240 to 383 ns at the five corners and 313 to 367 ns at the four
+       crossings (extracted).
+     - ``startup`` bench (row startup_settling, at most 1 us, every corner),
+       ``runs/crossings.txt``
    * - V12
      - The quad order ABBABA is not common-centroid (centroids 5.83 and 5.17 finger pitches),
        and the two pairs are mirror images, so a gradient's offsets add. The loads (2 um
@@ -211,5 +241,5 @@ from the sign-off run with the drawn core, the others from the schematic.
      - Each quad pair is ABB, gap, AAB, so both switches share the pair's centroid. The loads
        are two parallel 2.85 by 10.225 um segments with dummies (640 ohm), the termination two
        parallel 5.73 by 2.305 um devices (100 ohm), both values from a DC run of the devices
-       alone. LVS matches, and the offset sigma over 30 samples at tt is 3.96 mV (extracted).
+       alone. LVS matches, and the offset sigma over 30 samples at tt is 3.5 mV (extracted).
      - ``signoff/mixer_core.toml`` (DRC, LVS), ``offset`` bench

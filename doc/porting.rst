@@ -16,14 +16,14 @@ At 0.9 V the thesis gives 0.6 V to the transconductor and about 150 mV each to t
 the load (Section 4.4). Here the quad gates swing to vdd, so the transconductor drains sit at
 vdd less the on switch's Vgs (0.61 V at ss_cold, 0.82 V at tt, 1.02 V at ff_cold). The switch
 threshold with its source that high is 0.75 to 0.89 V, and the on switch stays saturated only
-while the load drop plus the IF swing stays below it. We use 640 ohm loads at 0.72 mA, a
-0.46 V drop at tt and 0.50 V at most, which leaves at least 0.30 V for the IF swing
-(``runs/optable.txt``).
+while the load drop plus the IF swing stays below it. We use 640 ohm loads at 0.67 mA, and a
+loop in the bias holds the drop near half the switch's gate-source voltage: 0.44 V at tt and
+0.47 V at most, which leaves at least 0.34 V for the IF swing (``runs/optable.txt``).
 
 The test level also sets a floor on the switched current. Two -25 dBm tones put a peak RF
 current of about 0.5 mA into each side (``runs/level.txt``, schematic at tt), so the quad
 needs well over that. Bleeding therefore
-takes about 71 % of the 2.2 mA main current (1.58 mA), not 95 %.
+takes about 74 % of the 2.2 mA main current (1.63 mA at tt), not 95 %.
 
 Aux bias over temperature
 -------------------------
@@ -44,7 +44,9 @@ cascode (192/0.15 um) shields the transconductor drain. At 1.62 V the stack from
 tp has only 1.0 V when slow and cold, and a pfet cascode at 1.56 mA needs 1.2 V or more of
 gate-source voltage with its body on vdd. Each cascode therefore sits in an n-well tied to its
 own source, and its gate comes from a replica of it at 1/16 of its width that hangs a
-resistor's drop below vdd, so the bottom device keeps that drop as its headroom. The wider
+resistor's drop below vdd, so the bottom device keeps that drop as its headroom. The bleed
+current itself is set by the load-drop loop, which compares a 1/5 replica of one whole side
+with its reference and trims the current into the bleed diode. The wider
 cascode puts more capacitance on the transconductor drain, which matters more here than at
 2 GHz with 100 uA switched, because the quad side of this mixer is limited by the RF charge
 swung through it (see the design notes).

@@ -30,39 +30,57 @@ ff_hot, except where the row holds at tt only. Nothing here comes from a model y
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Conversion gain at 20 MHz IF | at least 10 dB | 14.2 dB | 11.4 dB (ff_hot) | met |
-| IIP3 | at least -4 dBm | +4.0 dBm | +1.8 dBm (ss_cold) | met |
-| IIP3 over trim code 0 | at least 5 dB | 0.44 dB | tt only | unmet, pending |
-| IF flatness, 30 MHz against 1 MHz | within 3 dB | -0.71 dB | -0.72 dB (ss_hot) | met |
-| Core IF flatness (signoff/mixer_core.toml) | within 3 dB | -0.71 dB | -0.72 dB (ss_hot) | met |
-| IF offset sigma, 30 samples | at most 20 mV | 4.1 mV | tt only | met |
-| Total power | at most 17 mW | 12.8 mW | tt only | met |
-| Zero-Doppler conversion gain (function) | at least 10 dB | 14.3 dB | 11.5 dB (ff_hot) | met |
+| Conversion gain at 20 MHz IF | at least 10 dB | 14.4 dB | 11.5 dB (ff_hot) | met |
+| IIP3 | at least -4 dBm | +3.3 dBm | +1.5 dBm (ss_cold) | met |
+| IIP3 over trim code 0 | at least 5 dB | -0.16 dB | tt only | unmet, pending |
+| IF flatness, 30 MHz against 1 MHz | within 3 dB | -0.73 dB | -0.76 dB (ss_hot) | met |
+| Core IF flatness (signoff/mixer_core.toml) | within 3 dB | -0.73 dB | -0.76 dB (ss_hot) | met |
+| IF offset sigma, 30 samples | at most 20 mV | 3.5 mV | tt only | met |
+| Total power | at most 17 mW | 13.7 mW | tt only | met |
+| Zero-Doppler conversion gain (function) | at least 10 dB | 14.5 dB | 11.6 dB (ff_hot) | met |
 | Model gain error | within 0.5 dB | | | no model yet, pending |
 | DSB noise figure, estimate (stretch) | at most 14 dB | 12.8 dB | 14.6 dB (ff_hot) | missed (stretch) |
 | IIP2 of the model (stretch) | at least +40 dBm | | | no model yet |
-| Load drop (project row) | at most 0.6 V | 0.46 V | 0.46 V (tt) | met |
-| Load drop, 30 mismatch samples at each corner (project row) | at most 0.6 V | 0.57 V | 0.57 V (tt, sample 21) | met |
-| Bias loop peaking (project row) | at most 1 dB | 0 dB | 0 dB | met |
-| Quad gate excursion past a rail (project row) | at most 0.2 V | 0.11 V | 0.15 V (ss_cold) | met |
-| Quad gate oxide voltage (project row) | at most 1.98 V | 1.40 V | 1.58 V (ff_cold) | met |
+| Load drop (project row) | at most 0.6 V | 0.44 V | 0.44 V (tt) | met |
+| Load drop, 30 mismatch samples at each corner (project row) | at most 0.6 V | 0.51 V | 0.51 V (tt, sample 19) | met |
+| Main bias loop peaking (project row) | at most 1 dB | 0 dB | 0 dB | met |
+| Load-drop loop peaking (project row) | at most 1 dB | 0 dB | 0 dB | met |
+| Power-up settling within 2 % (project row) | at most 1000 ns | 273 ns | 383 ns (ss_cold) | met |
+| Nominal IF offset (project row) | within 1 mV | 0.08 mV | 0.10 mV (ff_cold) | met |
+| Quad gate excursion past a rail (project row) | at most 0.2 V | 0.11 V | 0.14 V (ss_cold) | met |
+| Quad gate oxide voltage (project row) | at most 1.98 V | 1.41 V | 1.60 V (ff_cold) | met |
 
-Against the typical budgets of *gunradar mixer: architecture* (Budgets): gain 14.2 dB (about
-15 dB), IIP3 +4.0 dBm (+4 dBm), trim effect 0.44 dB (5 dB), power 12.8 mW (11 mW). The
+Against the typical budgets of *gunradar mixer: architecture* (Budgets): gain 14.4 dB (about
+15 dB), IIP3 +3.3 dBm (+4 dBm), trim effect -0.16 dB (5 dB), power 13.7 mW (11 mW). The
 noise figure is an estimate from `.noise` at a static LO state, scaled for switching and
-referred to a 290 K source, as the noise bench explains. The extracted core gives 0.57 dB less
-gain than the schematic at tt (14.8 dB, `runs/settle.txt`). Its extraction carries 62 fF of
+referred to a 290 K source, as the noise bench explains. The extracted core gives 0.55 dB less
+gain than the schematic at tt (15.0 dB, `runs/settle.txt`). Its extraction carries 65 fF of
 wiring on each of tp and tn, where the schematic had estimated 15 fF.
+
+The bias holds two loops. The main replica loop sets vbm: a pfet mirror feeds a 1/5 replica of
+the main device under a replica switch, through a level-shift resistor. The load-drop loop sets
+vbp: a 1/5 replica of one core side (main, aux, cascoded bleed, an on switch and three load
+segments) is compared by a pfet error amplifier with half the switch's gate-source voltage,
+taken from like resistors, and the amplifier trims the current into the bleed diode. Neither
+loop has a start-up circuit, and neither needs one. Every current is mirrored from the
+reference, so the main loop's node is pulled up as soon as the reference conducts. The
+load-drop amplifier starts with its output at ground, where a fixed mirror already gives about
+three quarters of the bleed current, and it raises the current once the main devices conduct.
+The `startup` bench ramps the supply, the reference and the LO from zero together and finds the
+quad current and the IF common mode settled within 2 % after 240 to 383 ns at the five corners
+(extracted core).
 
 The crossings of the ranges that the locked corners leave out (loads at the opposite
 resistance corner to the transistors, at both temperatures) were run once with the extracted
-core (`runs/crossings.txt`). The least gain there is 11.9 dB (ss, 85 C, 1.62 V, low-resistance
-loads) and the least IIP3 +1.1 dBm (ff, -40 C, 1.98 V, high-resistance loads). The bleed
-cascode keeps only 0.05 V above its vdsat at ff, 85 C, 1.62 V with high-resistance parts,
-against at least 0.16 V at the locked corners.
+core (`runs/crossings.txt`). The least gain there is 12.1 dB (ss, 85 C, 1.62 V, low-resistance
+loads) and the least IIP3 -0.5 dBm (ff, -40 C, 1.98 V, high-resistance loads). Every one of 30
+mismatch samples keeps the load drop under 0.6 V at both high-resistance crossings (worst
+0.517 V). Because the loop holds the drop there, those crossings carry less quad current
+(0.53 mA at ff, 85 C, 1.62 V, schematic), and the bleed cascode keeps only 0.03 V above its
+vdsat at that crossing, against at least 0.16 V at the locked corners.
 
-`signoff/pending` lists every row and part that is not met or not built, and
-`doc/design_notes.rst` explains the trim shortfall and the changes made to close the corners.
+`signoff/pending` lists every row and part that is not met or not built, and the design notes
+explain the trim shortfall and the changes made to close the corners.
 
 ## Layout
 
@@ -102,8 +120,8 @@ list. `signoff/gunradar_mixer.toml` (kind models) runs every bench at the five l
 with the core simulated from its extraction, and `signoff/mixer_core.toml` (kind analog) holds
 the drawn core to DRC, LVS and its flatness row. Besides the specification's rows, the project
 adds rows for the load drop (at every corner, and over 30 mismatch samples at each corner), the
-bias loop's peaking, and the quad gates' excursion past the rails and the largest voltage
-across a quad switch's gate oxide.
+peaking of both bias loops, the power-up settling time, the nominal IF offset, and the quad
+gates' excursion past the rails and the largest voltage across a quad switch's gate oxide.
 
 The mixer has no clocked or synthesised logic. The trim is three static pins, decoded by
 transistors inside the bias block and judged by the trim and two-tone benches, so no logic
@@ -134,7 +152,7 @@ needs the GDS, because the models configuration simulates the extracted core.
 | `make sim BENCH=b CORNER=c` | one bench at one corner |
 | `make gds` | the core's GDS, `build/gds/mixer_core.gds`, from `layout/mixer_core.py` |
 | `make signoff` | the whole sign-off, as CI runs it |
-| `make recorded` | the recorded sweeps in `runs/` (operating point, level, g3, trim, settling, flatness, LO, crossings, CPU time) |
+| `make recorded` | the recorded sweeps in `runs/` (operating point, level, g3, trim, settling, flatness, LO, crossings, LO coupling, CPU time) |
 | `make plots` | the three pictures above, after `make sim` and `make recorded` (needs matplotlib) |
 
 ## Files
@@ -143,7 +161,7 @@ needs the GDS, because the models configuration simulates the extracted core.
 |---|---|
 | `netlist/` | input_network, bias, lo_buffer, mixer_core and the top level gunradar_mixer |
 | `bench/` | sign-off benches and the recorded sweeps (`sweep_*.sp`) |
-| `meas/` | two-tone, trim, zero-Doppler and g3 measurement code, run as bench post scripts |
+| `meas/` | two-tone, trim, zero-Doppler and g3 measurement code, run as bench post scripts, and the LO coupling balance of the extracted core |
 | `layout/` | the klayout.db script that draws mixer_core |
 | `tests/` | pytest cases for `meas/`, inputs and the two-tone mutation patches in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the models configuration of the whole mixer, the core's analog configuration, the locked limits and the pending list |
