@@ -99,9 +99,8 @@ from the sign-off run with the drawn core, the others from the schematic.
        core simulated from its extraction (364 single-finger devices against 22 instances) a
        two-tone run takes about six minutes instead of 40 s, and the trim bench, two two-tone
        runs in one deck, about nine. With the power-up bench at every corner, the nominal
-       offset row and the second bias loop, a whole CI run on eight cores took 19 minutes and
-       107 CPU-minutes, with a sequential CPU-time record running beside it for its first ten
-       minutes, so it needs about an hour on two cores. It was not run on two cores after the
+       offset row and the second bias loop, a whole CI run on eight cores took 17 minutes and
+       114 CPU-minutes, so it needs about an hour on two cores. It was not run on two cores after the
        core was drawn. The CPU times in ``runs/cpu.txt`` were taken beside other runs and read
        high (the offset bench 1390 s against 882 s on a quiet machine before).
      - ``runs/cpu.txt``, ``runs/ci.txt``
