@@ -26,10 +26,6 @@ rsrc_n rf_n 0 50
 cload_p if_p 0 2p
 cload_n if_n 0 2p
 
-* Only cycle means are judged, so a looser truncation-error tolerance halves the CPU time.
-* A looser reltol was tried first and bent the slow tail at ss_cold.
-.options trtol=20
-
 .control
 set num_threads=1
 save v(vdd) v(if_p) v(if_n)

@@ -13,8 +13,8 @@ bgate_aux gate_aux 0 v = v(xdut.vba) + v(offset)
 bdrain drain 0 v = v(xdut.xcore.tp)
 vsense_main drain drain_main 0
 vsense_aux drain drain_aux 0
-xmain drain_main gate_main 0 0 sky130_fd_pr__nfet_01v8 w=75 l=0.18 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54
-xaux drain_aux gate_aux 0 0 sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xmain drain_main gate_main 0 core_main
+xaux drain_aux gate_aux 0 core_aux
 
 .control
 set wr_singlescale

@@ -8,7 +8,11 @@ rsrc_n rf_n 0 50
 .options reltol=1e-4
 
 .control
-save v(vdd) v(xdut.xcore.ga) v(xdut.xcore.gb) v(xdut.xcore.tp) @m.xdut.xcore.xq1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xq2.msky130_fd_pr__nfet_01v8[id]
+* the tp pair's switches, finger by finger
+save v(vdd) v(xdut.xcore.ga) v(xdut.xcore.gb) v(xdut.xcore.tp)
+foreach finger 1 2 3 4 5 6
+  save @m.xdut.xcore.xq1.x{$finger}.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xq2.x{$finger}.msky130_fd_pr__nfet_01v8[id]
+end
 tran 1p 12.1n 0 1p
 let ga = v(xdut.xcore.ga)
 let gb = v(xdut.xcore.gb)
@@ -19,7 +23,10 @@ meas tran fall trig ga val=high fall=20 targ ga val=low fall=20
 meas tran cross_time when ga=gb rise=20
 meas tran crossing find ga at=cross_time
 meas tran tp_min min v(xdut.xcore.tp) from=7.755n to=11.837n
-let tail = @m.xdut.xcore.xq1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xq2.msky130_fd_pr__nfet_01v8[id]
+let tail = 0*v(vdd)
+foreach finger 1 2 3 4 5 6
+  let tail = tail + @m.xdut.xcore.xq1.x{$finger}.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xq2.x{$finger}.msky130_fd_pr__nfet_01v8[id]
+end
 meas tran tail_min min tail from=7.755n to=11.837n
 meas tran tail_avg avg tail from=7.755n to=11.837n
 let rise_ps = rise*1e12
