@@ -1,0 +1,17 @@
+* two tones and their dump, as the twotone bench
+.include bench/lo.inc
+.include bench/twotone.inc
+
+.options reltol=1e-5
+
+.control
+save v(if_p) v(if_n) v(rf_p) v(rf_n) v(src_p) v(src_n)
+tran 1p 130n 0 1p
+linearize
+let vif = v(if_p) - v(if_n)
+let vrf = v(rf_p) - v(rf_n)
+let vsrc = v(src_p) - v(src_n)
+set wr_singlescale
+set wr_vecnames
+wrdata twotone.dat vif vrf vsrc
+.endc
