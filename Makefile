@@ -7,7 +7,7 @@ BENCH   ?= twotone
 PYTHON  ?= python3
 BENCHES := twotone trim doppler flatness offset power noise headroom bias_loop gate_peak startup
 
-.PHONY: test sim signoff lock gds recorded plots clean
+.PHONY: test sim signoff lock gds recorded plots tables docs clean
 
 test:
 	$(PYTHON) -m pytest tests -q
@@ -32,7 +32,10 @@ build/gds/mixer_core.gds: layout/mixer_core.py
 
 # recorded runs, committed as text with the command that made them
 recorded: runs/optable.txt runs/level.txt runs/gm.txt runs/trim_sweep.txt runs/settle.txt \
-          runs/flatness.txt runs/lo.txt runs/cpu.txt runs/crossings.txt runs/coupling.txt
+          runs/flatness.txt runs/lo.txt runs/cpu.txt runs/crossings.txt runs/coupling.txt \
+          runs/headroom_extracted_schematic.txt runs/loops.txt runs/trim_bound.txt
+
+CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 
 runs/optable.txt:
 	{ echo "# signoff sim $(RECORD) optable --schematic"; signoff sim $(RECORD) optable --schematic; } > $@
@@ -64,6 +67,20 @@ runs/settle.txt:
 	    echo "# signoff sim $(CONFIG) twotone --corner $$corner --schematic (window from 30 ns)"; \
 	    signoff sim $(CONFIG) twotone --corner $$corner --schematic; \
 	  done; } > $@
+
+# load drop of the extracted core beside the schematic, nominal, then 30 mismatch samples
+runs/headroom_extracted_schematic.txt: build/gds/mixer_core.gds
+	{ echo "# signoff sim $(CONFIG) headroom --corner $(CORNERS) --samples 0 (extracted core)"; \
+	  signoff sim $(CONFIG) headroom --corner $(CORNERS) --samples 0; \
+	  echo "# signoff sim $(CONFIG) headroom --corner $(CORNERS) --samples 0 --schematic"; \
+	  signoff sim $(CONFIG) headroom --corner $(CORNERS) --samples 0 --schematic; \
+	  echo "# signoff sim $(CONFIG) headroom --corner $(CORNERS) --samples 30 (extracted core)"; \
+	  signoff sim $(CONFIG) headroom --corner $(CORNERS) --samples 30; } > $@
+
+# both bias loops: peaking, the load-drop loop's gain, power-up, extracted core
+runs/loops.txt: build/gds/mixer_core.gds
+	{ echo "# signoff sim $(CONFIG) bias_loop drop_loop_gain startup --corner $(CORNERS) (extracted core)"; \
+	  signoff sim $(CONFIG) bias_loop drop_loop_gain startup --corner $(CORNERS); } > $@
 
 runs/flatness.txt:
 	{ echo "# signoff sim $(RECORD) flatness_pins"; signoff sim $(RECORD) flatness_pins; } > $@
@@ -101,10 +118,16 @@ runs/cpu.txt: build/gds/mixer_core.gds
 	  /usr/bin/time -a -o $@ -f "$$bench cpu_s = %U+%S" signoff sim $(CONFIG) $$bench --corner tt > /dev/null; \
 	done
 
-# datasheet plots, from the tt two-tone of `make sim` and the recorded runs; needs matplotlib
+# pictures and tables of the docs, from the tt two-tone of `make sim` and the recorded runs
+docs: plots tables
+
+# needs matplotlib
 plots: gds
 	$(PYTHON) doc/plots.py build/signoff/gunradar_mixer.sim.twotone/spec/twotone/tt/twotone.dat
 	klayout -b -r doc/layout_png.py
+
+tables:
+	$(PYTHON) doc/tables.py
 
 clean:
 	rm -rf build
