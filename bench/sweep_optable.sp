@@ -56,6 +56,7 @@ let sense = v(xdut.xbias.sense)
 let drop_loop_error = (drop_ref - sense)*4e3
 let vbp = v(xdut.vbp)
 let amp_out = v(xdut.xbias.amp_out)
+let clamp_ua = @m.xdut.xbias.xkf.msky130_fd_pr__nfet_01v8[id]*1e6
 let floor_ua = @m.xdut.xbias.xnt.msky130_fd_pr__nfet_01v8[id]*1e6
 let switch_sink_ua = 0
 let k = 1
@@ -87,6 +88,7 @@ echo "sense_v = $&sense"
 echo "drop_loop_error_mv = $&drop_loop_error"
 echo "vbp_v = $&vbp"
 echo "amp_out_v = $&amp_out"
+echo "clamp_ua = $&clamp_ua"
 echo "floor_sink_ua = $&floor_ua"
 echo "switch_sink_ua = $&switch_sink_ua"
 .endc

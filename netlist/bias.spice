@@ -93,10 +93,9 @@ xz2n zero trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.07 as=0.0
 * bleed source bias
 * vbp is the gate of a cascoded diode, so it stays a low-impedance node. The load-drop loop
 * below sets the diode's current through the controlled part of its sink.
-xn2_1 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=0.84 as=0.84 pd=6.28 ps=6.28 $ fixed part, about 75 uA, so the loop trims only a third
+xn2_1 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=0.84 as=0.84 pd=6.28 ps=6.28 $ fixed part, about 55 uA, so the controlled part stays well above its threshold at every corner
 xn2_2 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=0.84 as=0.84 pd=6.28 ps=6.28
 xn2_3 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=0.84 as=0.84 pd=6.28 ps=6.28
-xn2_4 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=0.84 as=0.84 pd=6.28 ps=6.28
 xnc1 bpr amp_out sink vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28 $ controlled part, on bpr where a degenerated sink has headroom at ss_cold
 xnc2 bpr amp_out sink vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28
 xrd sink vss vss sky130_fd_pr__res_high_po w=0.35 l=3.4 $ 4 kohm, sets the loop's transconductance
@@ -180,6 +179,17 @@ xe2_1 amp_out sense amp_tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=0.56 as
 xe2_2 amp_out sense amp_tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28
 xe3 amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28 $ long, for output resistance and the loop's DC gain
 xe4 amp_out amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28
-xcc amp_out vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF, the dominant pole, small because the output climbs through the sink's threshold at power-up
+
+* output clamp
+* A follower holds amp_out a little below the controlled sink's threshold once the reference
+* is up. Without it the output winds down to vss while the main bias comes up, and the climb
+* back through the threshold on a small error outlasts the power-up budget.
+xkp clamp_top p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.28 as=0.28 pd=2.28 ps=2.28 $ one unit, so the stack is up before the main bias
+xkd1a clamp_top clamp_top clamp_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28 $ sink fingers at about a sixth of their working density
+xkd1b clamp_top clamp_top clamp_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28
+xkd2a clamp_mid clamp_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28
+xkd2b clamp_mid clamp_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28
+xkf vdd clamp_top amp_out vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28 $ half a sink finger's W/L, so it passes at most 0.25 uA in operation (optable, schematic, hot with low-resistance loads)
+xcc amp_out vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF, the dominant pole
 
 .ends bias
