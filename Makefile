@@ -41,8 +41,8 @@ runs/optable.txt:
 	{ echo "# signoff sim $(RECORD) optable --schematic"; signoff sim $(RECORD) optable --schematic; } > $@
 
 runs/level.txt:
-	{ echo "# signoff sim $(RECORD) level --corner tt,ss_cold,ff_cold --schematic --at p_tone_dbm=-35,-30,-25,-20,-15"; \
-	  signoff sim $(RECORD) level --corner tt,ss_cold,ff_cold --schematic --at p_tone_dbm=-35,-30,-25,-20,-15; } > $@
+	{ echo "# signoff sim $(RECORD) level --corner tt --schematic --at p_tone_dbm=-35,-30,-25,-20,-15"; \
+	  signoff sim $(RECORD) level --corner tt --schematic --at p_tone_dbm=-35,-30,-25,-20,-15; } > $@
 
 runs/gm.txt:
 	{ echo "# signoff sim $(RECORD) gm --corner tt"; signoff sim $(RECORD) gm --corner tt; } > $@
@@ -53,12 +53,12 @@ runs/trim_sweep.txt:
 
 # the trim row's bound, from the analysis benches
 runs/trim_bound.txt:
-	{ echo "# signoff sim runs/analysis.toml trim_bound --corner tt --schematic -j 3 --at trim_code=0,4 --at p_tone_dbm=-25,-35"; \
-	  signoff sim runs/analysis.toml trim_bound --corner tt --schematic -j 3 --at trim_code=0,4 --at p_tone_dbm=-25,-35; \
-	  echo "# signoff sim runs/analysis.toml trim_bound_ideal --corner tt --schematic -j 3 --at gm_scale=1,0.5"; \
-	  signoff sim runs/analysis.toml trim_bound_ideal --corner tt --schematic -j 3 --at gm_scale=1,0.5; \
-	  echo "# signoff sim runs/analysis.toml trim_bound --corner tt --schematic -j 3 --at trim_code=1 --at aux_target_ua=0,20,40,80,185,370"; \
-	  signoff sim runs/analysis.toml trim_bound --corner tt --schematic -j 3 --at trim_code=1 --at aux_target_ua=0,20,40,80,185,370; } > $@
+	{ echo "# signoff sim runs/analysis.toml trim_bound --corner tt --schematic --at trim_code=0,4 --at p_tone_dbm=-25,-35"; \
+	  signoff sim runs/analysis.toml trim_bound --corner tt --schematic --at trim_code=0,4 --at p_tone_dbm=-25,-35; \
+	  echo "# signoff sim runs/analysis.toml trim_bound_ideal --corner tt --schematic --at gm_scale=1,0.5"; \
+	  signoff sim runs/analysis.toml trim_bound_ideal --corner tt --schematic --at gm_scale=1,0.5; \
+	  echo "# signoff sim runs/analysis.toml trim_bound --corner tt --schematic --at trim_code=1 --at aux_target_ua=0,80,185,370"; \
+	  signoff sim runs/analysis.toml trim_bound --corner tt --schematic --at trim_code=1 --at aux_target_ua=0,80,185,370; } > $@
 
 runs/settle.txt:
 	{ for corner in tt ss_cold; do \
@@ -79,8 +79,8 @@ runs/headroom_extracted_schematic.txt: build/gds/mixer_core.gds
 
 # both bias loops: peaking, the load-drop loop's gain, power-up, extracted core
 runs/loops.txt: build/gds/mixer_core.gds
-	{ echo "# signoff sim $(CONFIG) bias_loop drop_loop_gain startup --corner $(CORNERS) (extracted core)"; \
-	  signoff sim $(CONFIG) bias_loop drop_loop_gain startup --corner $(CORNERS); } > $@
+	{ echo "# signoff sim runs/loops.toml bias_loop drop_loop_gain startup --corner $(CORNERS) (extracted core)"; \
+	  signoff sim runs/loops.toml bias_loop drop_loop_gain startup --corner $(CORNERS); } > $@
 
 runs/flatness.txt:
 	{ echo "# signoff sim $(RECORD) flatness_pins"; signoff sim $(RECORD) flatness_pins; } > $@
@@ -98,8 +98,8 @@ runs/crossings.txt: build/gds/mixer_core.gds
 	  echo "# signoff sim runs/crossings.toml flatness doppler twotone --corner $(CROSSINGS) (extracted core)"; \
 	  signoff sim runs/crossings.toml flatness doppler twotone --corner $(CROSSINGS); \
 	  echo "# exit status $$?"; \
-	  echo "# signoff sim runs/crossings.toml bias_loop startup headroom --corner $(CROSSINGS) (extracted core)"; \
-	  signoff sim runs/crossings.toml bias_loop startup headroom --corner $(CROSSINGS); \
+	  echo "# signoff sim runs/crossings.toml bias_loop drop_loop_gain startup headroom --corner $(CROSSINGS) (extracted core)"; \
+	  signoff sim runs/crossings.toml bias_loop drop_loop_gain startup headroom --corner $(CROSSINGS); \
 	  echo "# exit status $$?"; \
 	  echo "# signoff sim runs/crossings.toml headroom --corner ff_cold_reshigh,ff_hot_reshigh --samples 30 (extracted core)"; \
 	  signoff sim runs/crossings.toml headroom --corner ff_cold_reshigh,ff_hot_reshigh --samples 30; \

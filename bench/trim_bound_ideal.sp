@@ -8,15 +8,15 @@ gunradar mixer trim bound, ideal transconductor: analysis bench, not a product n
 * code-0 operating point, one side
 * Taken from the op that the trim_bound bench prints at tt, schematic, trim_code=0 (main 25 and
 * aux 30 fingers). Gate-bulk is counted with gate-source, since source and bulk are both vss.
-.param i_main = 2.2191m
-.param gm_main = 18.813m
-.param g_out = 0.81533m
-.param c_gs_main = 90.011f
-.param c_gd_main = 18.489f
-.param c_db_main = 21.213f
+.param i_main = 2.1385m
+.param gm_main = 18.456m
+.param g_out = 0.80301m
+.param c_gs_main = 89.898f
+.param c_gd_main = 18.488f
+.param c_db_main = 21.374f
 .param c_gs_aux = 42.675f
 .param c_gd_aux = 14.782f
-.param c_db_aux = 17.061f
+.param c_db_aux = 17.190f
 
 * linear transconductor
 * Gate and drain are referred to their own DC through RC holds far slower than the run, so the
@@ -67,7 +67,7 @@ xlb gb lo_b vdd vss core_lo_inverter
 .subckt bound_mixer vdd vss rf_p rf_n lo_p lo_n if_p if_n iref trim0 trim1 trim2
 
 xin rf_p rf_n gp gn ap an vbm vba vss input_network
-xbias vdd vss iref trim0 trim1 trim2 vbm vba vbp vbpc bias
+xbias vdd vss iref trim0 trim1 trim2 vbm vba vbp vbpc if_p if_n bias
 xlo vdd vss lo_p lo_n lo_a lo_b lo_buffer
 xcore vdd vss gp gn ap an vbp vbpc lo_a lo_b if_p if_n bound_core
 
@@ -79,6 +79,8 @@ cwla lo_a vss 10f
 cwlb lo_b vss 10f
 cwbp vbp vss 20f
 cwbc vbpc vss 20f
+cwsp if_p vss 10f
+cwsn if_n vss 10f
 
 .ends bound_mixer
 

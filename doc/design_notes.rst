@@ -12,25 +12,35 @@ Trim gain far below 5 dB
 The row ``iip3_over_trim_off`` asks for 5 dB between the chosen code and code 0. The first
 cut gave the opposite sign: code 4 was 0.7 dB below code 0 (``runs/attempts/attempt1_first_cut.txt``).
 
-Cause: the DC sweep shows the aux cancelling the main g3 between codes 3 and 4
-(``runs/gm.txt``), and with the transconductor drains held by ideal sources the tp current
-reaches +11 dBm at code 0 and +19 dBm at code 4. The full mixer is limited elsewhere. With a
-linear transconductor in place of the main devices, the quad, loads and bleeding sources alone
-give +4 dBm, compressive and about 30 degrees out of phase with the main device's own
-distortion. Taking capacitance off tp raises that figure (46 fF less gives +1.4 dB, a bare
-tp with a narrow quad +4.6 dB), so the charge that tp swings through at RF is the main term.
-The in-phase, expansive aux can only take the in-phase part out, which is worth about 0.6 dB.
+Cause: the transconductor is not what limits IIP3. The DC sweep shows the aux cancelling the
+main g3 between codes 3 and 4 (``runs/gm.txt``), and with the transconductor drains held by
+ideal sources the tp current reaches +11 dBm at code 0 and +19 dBm at code 4. In the whole
+mixer the quad's commutation sets an intercept referred to the output, so IIP3 plus gain stays
+near 18 dB whatever drives tp. We show this with an analysis bench at tt on the schematic
+(``bench/trim_bound.sp`` and ``bench/trim_bound_ideal.sp``, recorded in
+``runs/trim_bound.txt``). The second deck puts an ideal linear transconductor in place of each
+side's main and aux devices, with the DC current, gm, capacitances and output conductance of
+the code-0 operating point that the first deck prints, so only the transconductor's
+nonlinearity is gone. The first deck forces the aux current from the bench over 0 to 370 uA a
+side.
 
-Fix: none yet. Three attempts are recorded under ``runs/attempts/`` (first cut, more headroom,
+.. include:: generated/trim_bound.rst
+
+The ideal transconductor gives no more IIP3 than code 0, and at half its gm it buys IIP3 only
+by losing the same gain. Forcing the aux current moves IIP3 by a few hundredths of a dB at
+best, and at -35 dBm a tone code 4 is still below code 0. Reaching 5 dB over code 0 would need
+the quad side near +16 dBm, which at this gain and headroom means much less capacitance per
+milliampere at tp than any quad that keeps the gain row at ff_hot.
+
+Fix: none. Three attempts are recorded under ``runs/attempts/`` (first cut, more headroom,
 less tp capacitance), each with its own sweep, and a wider trim range is in the third record.
 At the chosen code 4 the best is 0.56 dB (attempt 2). The best of any code in any record is
 0.65 dB, code 2 with the aux replica cut to w = 2.25 um (the follow-up in attempt 3), and
-attempt 2 reached 0.64 dB at code 7. Before the load-drop loop and the layout rework the
-design gave 0.39 dB on the schematic and 0.44 dB with the extracted core. The present design
-gives -0.19 dB on the schematic (``runs/trim_sweep.txt``, where code 1 is the best at 0.04 dB)
-and -0.16 dB with the extracted core (trim bench, sign-off run), and the row stays in
-``signoff/pending``. The row needs the quad side near +16 dBm, which at this
-gain and headroom means much less capacitance per milliampere at tp.
+attempt 2 reached 0.64 dB at code 7. The present design's sweep over every code is in
+``runs/trim_sweep.txt`` (schematic), and the sign-off run's trim bench gives the extracted
+figure. The lock marks the row out of reach with the three attempt records, so it stays
+printed as unmet in ``signoff/pending`` with its best figure and the bound. The trim stays in
+the design: it costs nothing at code 4 and keeps the specification's pins.
 
 Quad gates pass through a gap at each LO crossing
 --------------------------------------------------
@@ -71,13 +81,12 @@ gate-source voltage, and the bottom device takes the resistor's drop as its own 
 its vdsat plus 0.29 V). The bleed replica's cascode has the same density and its own well.
 The sink of the vbpc generator enters triode at the slow corners, where vbpc falls to 0.08 V.
 Its current then drops, and the resistor's drop with it, which still leaves the bottom device
-0.18 V above vdsat at ss_cold. Over the five corners the bottom
-device keeps 0.18 to 0.29 V above vdsat and the cascode 0.16 to 0.41 V, and the bleed current
-is 1.55 to 1.58 mA (``runs/optable.txt``). At the crossings the resistor's drop moves against
-the transistors: with high-resistance parts at ff, 85 C and 1.62 V the cascode keeps only
-0.05 V above vdsat (``runs/crossings.txt``), while gain, IIP3, flatness and the zero-Doppler
-gain there stay met. The wider cascode adds capacitance on tp, and the schematic two-tone
-figures moved by less than 0.2 dB.
+0.18 V above vdsat at ss_cold. The margins of both devices at every corner and crossing are in
+the operating-point table at the end of these notes. At the crossings the resistor's drop
+moves against the transistors: with high-resistance parts at ff, 85 C and 1.62 V the cascode
+keeps only a few tens of mV above vdsat, while gain, IIP3, flatness and the zero-Doppler gain
+there stay met (``runs/crossings.txt``). The wider cascode adds capacitance on tp, and the
+schematic two-tone figures moved by less than 0.2 dB.
 
 Quad current spread with mismatch
 ---------------------------------
@@ -92,12 +101,11 @@ Fix: the main replica was made 15 um wide (five 3 um fingers), and every nfet mi
 reference diode is now four times as long and as wide (16/4 um for 20 uA). With the extracted
 core, the load drop at the more loaded output spreads with a sigma of 26 to 43 mV over 30
 samples at each of the five corners, and the worst of the 150 samples was 0.573 V (tt) against
-the 0.6 V row (``load_drop_mismatch``, sign-off run). With the load-drop loop that came later
-the worst is 0.508 V (tt, sample 19, present sign-off run). At ff_cold, before the longer mirrors, the
-same samples gave a sigma of 48 mV and a worst sample of 0.594 V. By a hand estimate from the
-gate areas, most of what remains comes from the main replica (2.7 um\ :sup:`2` of gate at 1/5
-of the main current), which could only be made larger with more replica current.
-The differential offset sigma is 3.5 mV with the extracted core (present sign-off run).
+the 0.6 V row (``load_drop_mismatch``, sign-off run of that design). At ff_cold, before the
+longer mirrors, the same samples gave a sigma of 48 mV and a worst sample of 0.594 V. Most of
+what remained came from the main replica (2.7 um\ :sup:`2` of gate at 1/5 of the main
+current). The load-drop loop that senses the core's own IF outputs took that out, and the
+sigma is now 14 to 17 mV (load-drop table above).
 
 Main current rises at the fast corner
 -------------------------------------
@@ -119,10 +127,10 @@ their devices' fingers, and the replica switch is four times wider. A wider swit
 reach tp when fast and cold, because tp (1.02 V) is then above vbm (0.85 V) and rs can never rise
 above the node that drives the gate. The loop node d is therefore shifted 0.3 V above vbm by a
 30 kohm res_high_po that carries 10 uA, with a 0.45 pF MIM across it so that vbm follows d at
-high frequency and the loop keeps one pole. rs is now within 0.06 V of tp at every corner and
-crossing, and the quad current stays between 0.66 and 0.84 mA on the schematic
-(``runs/optable.txt``, ``runs/crossings.txt``). The ``bias_loop`` bench injects a current step
-and an AC current into d, and the response into vbm shows no peaking at any corner.
+high frequency and the loop keeps one pole. rs now follows tp within the few tens of mV that
+the operating-point table gives (main replica drain less tp) at every corner and crossing. The
+``bias_loop`` bench injects a current step and an AC current into d, and the response into vbm
+shows no peaking at any corner. The shift is now 15 kohm at 20 uA, for a faster power-up.
 
 IF common mode followed the resistor corner
 -------------------------------------------
@@ -137,104 +145,85 @@ Cause: the quad current was the open-loop difference of the mirrored main and bl
 so it carried every mirror error, and the res_high_po loads turned it into a drop that moved
 with their own corner (534 to 745 ohm over the locked corners).
 
-Fix: a second loop in the bias block sets vbp. A replica of one core side at 1/5 of its width
-(main device on vbm, aux device on vba, bleed device and cascode with 4 um fingers and the
-cascode in its own well, one quad finger with its gate at vdd, and three of the load's 2.85 um
-segments in series) carries about 0.12 mA of quad current. Its switch runs at the quad's
-current density, so the replica's tp sits 6 to 15 mV below the core's and the main replica sees
-the main device's drain voltage. An error amplifier (a pfet pair at 10 uA with an nfet mirror)
-compares a quarter of the replica's IF node with (vdd + replica tp)/8, both taken from
-dividers of like res_high_po segments. The loop thus holds the replica's drop at half of the
-on switch's gate-source voltage. Like any ratio of like resistors this ignores the resistor
-corner and temperature, and because it follows the switch threshold rather than the supply, the
-replica's drop stays between 0.45 and 0.53 V over the corners and crossings, where a fixed share
-of the supply alone would move by 0.1 V between 1.62 and 1.98 V. The amplifier drives the controlled part of the sink under the vbp diode, a 4 kohm
-degenerated nfet on bpr beside a fixed 75 uA mirror, so vbp stays a low-impedance diode node
-and the vbpc generator is unchanged. A 0.4 pF MIM at the amplifier output is the dominant pole.
-The divider in front of the amplifier adds a pole of its own, so the input pair is kept small
-(16/1 um). The bleed scales by 4.8 (48 fingers against 10) where the main device scales by 5,
-so the core's quad current is 4.8 times the replica's plus about 90 uA, and the replica's drop
-reads 0.03 to 0.06 V above the core's (optable on the schematic).
+Fix: a second loop in the bias block sets vbp, so the drop no longer depends on the mirrors or
+the resistor corner. Its first form held a 1/5 replica of one core side and is described with
+its failure in the next entry. The amplifier drives the controlled part of the sink under the
+vbp diode, a 4 kohm degenerated nfet on bpr beside a fixed mirror, so vbp stays a low-impedance
+diode node and the vbpc generator is unchanged.
 
-The next table gives the load drop after the fix. The nominal figures and the 30 mismatch
-samples come from the headroom bench with the extracted core (the sign-off run for the locked
-corners, ``runs/crossings.txt`` for the crossings), and the start-up time from the ``startup``
-bench with the extracted core in the same runs.
+Load-drop loop copied its replica's mismatch
+--------------------------------------------
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18
+The first load-drop loop held a replica of one core side at 1/5 of its width (main, aux,
+cascoded bleed, an on switch and three load segments) at half the switch's gate-source
+voltage, and set the core's bleed open-loop from it. At ff, -40 C, 1.98 V with high-resistance
+loads the 30-sample sigma of the load drop grew from 43.7 mV without any loop to 49.8 mV with
+it.
 
-   * - Corner
-     - Load drop (V)
-     - Worst of 30 samples (V)
-     - Start-up (ns)
-   * - tt
-     - 0.441
-     - 0.508
-     - 273
-   * - ss_hot
-     - 0.412
-     - 0.484
-     - 367
-   * - ss_cold
-     - 0.416
-     - 0.499
-     - 383
-   * - ff_cold
-     - 0.426
-     - 0.494
-     - 240
-   * - ff_hot
-     - 0.412
-     - 0.466
-     - 335
-   * - ss, 85 C, 1.62 V, low-resistance loads
-     - 0.415
-     - not run
-     - 347
-   * - ss, -40 C, 1.62 V, low-resistance loads
-     - 0.422
-     - not run
-     - 313
-   * - ff, -40 C, 1.98 V, high-resistance loads
-     - 0.431
-     - 0.517
-     - 342
-   * - ff, 85 C, 1.62 V, high-resistance loads
-     - 0.416
-     - 0.482
-     - 367
+Cause: the replica's own mismatch went onto the core. The 1/5 main replica has a fifth of the
+main device's gate area, and because the quad current is the difference of the main and bleed
+currents, a main-current error reaches the drop about 3.3 times larger.
 
-The nominal drop now spans 0.41 to 0.44 V. The sigma over 30 samples is 29 to 50 mV, and most
-of it is still the main replica's mismatch: five 3 um fingers against the core's 25 give about
-2.3 % sigma of the main current at ff_cold (a check of the two devices alone), while the
-amplifier's offset and the dividers add about 5 mV. The replica and amplifier cost 0.83 mW
-(13.7 mW in total at tt, power bench, against 12.8 mW before). With the drop held, the
-high-resistance crossings get less quad current (0.53 mA at ff, 85 C, 1.62 V, schematic), so
-the bleed cascode there keeps only 0.03 V above its vdsat (0.05 V before) and the IIP3 at
-ff, -40 C, 1.98 V falls from +1.1 to -0.5 dBm (twotone bench on the crossings, extracted core).
-With the layout rework as well, the two-tone gives 14.4 dB and +3.3 dBm at tt, and 16.1 dB and
-+1.5 dBm at ss_cold (sign-off run, extracted core).
+Fix: the loop now senses the core's own IF common mode. Six 0.5 by 100 um res_high_po segments
+from each of if_p and if_n and one to vss give a quarter of the IF common mode (about 0.4 Mohm on
+each 640 ohm output, a few uA). The reference is (vdd + replica tp)/8 from a divider of the same
+segments, where the replica tp is the source of one quad finger (4/0.15 um) with its gate at vdd,
+three load segments above it and about 115 uA sunk from the reference below it. The loop
+therefore holds the core's drop at half the on switch's gate-source voltage, and a ratio of like
+resistors leaves out the resistor corner. The main, aux and bleed replicas of the old loop are
+gone, which saves about 0.9 mW (power bench at tt). The bias block has two more ports, sense_p
+and sense_n, wired to if_p and if_n in the top level.
 
-The ``bias_loop`` bench now also injects a 0.5 uA step and an AC current into the amplifier
-output, with the main loop closed, and reads vbp. The response shows no peaking at any corner
-or crossing, a closed-loop bandwidth of 6 to 14 MHz and at most 1.3 % overshoot. The main
-loop's response is unchanged. The two loops meet only at vbm, which the load-drop loop reads
-and never drives.
+The loop passes the core's bleed devices, tp, the quad and the 2 pF IF loads, so it is shown
+stable by its loop gain. The ``drop_loop_gain`` bench builds the top level with its wire
+loads, breaks the loop at the bias block's sense inputs (1 GH for DC, the test signal through
+1 F) with the main loop closed and the LO held, and reads the common mode that comes back.
+The break loads neither side, because the sense inputs are 0.4 Mohm strings on 640 ohm outputs.
+A 0.3 pF MIM on the amplifier output is the dominant pole, and the input pair (two 4/1 um
+fingers a side) is small so that the strings' pole stays well above crossover. Rows hold the
+phase margin to at least 45 degrees and the gain margin to at least 10 dB at every corner.
 
-The bias has no start-up circuit. Every current is mirrored from the reference, the main
-loop's node d is pulled up by its pfet mirror as soon as the reference conducts, and the
-amplifier output starts at ground, where the controlled sink is off and the fixed sink gives
-about three quarters of the bleed current. While vbm is still low the replica carries no quad
-current and the amplifier holds its output low. Once the main devices conduct, the replica's
-drop rises past the reference and the amplifier raises the sink. The ``startup`` bench ramps the
-supply, the reference and the LO from zero in 20 ns, starting from the operating point of the
-unpowered circuit, and finds when the means over whole LO cycles of the quad current and the
-IF common mode stay within 2 % of their final values. The reference node and the main loop take
-most of the time (vbm charges the main gates' coupling capacitors through the gate bias
-resistors), and the load-drop loop settles within about 80 ns after them. The row
-``startup_settling`` holds the result to 1 us, about 2.5 times the slowest corner.
+While the main bias comes up, the IF drop is zero and the amplifier output winds down to vss,
+and its climb back through the controlled sink's threshold on a small error outlasted the
+power-up bench's window at two crossings. A follower from a two-diode stack on one reference
+unit now holds the output just below the sink's working range. The fixed part of the sink is
+three fingers (about 55 uA), so the controlled part stays well above its threshold at every
+corner and the follower carries only nA in operation (``clamp_ua`` in the operating point). The
+main loop's level shift is now 15 kohm at 20 uA, the same 0.3 V, so that vbm charges faster.
+The ``startup`` bench ramps the supply, the reference and the LO from zero in 20 ns, starting
+from the operating point of the unpowered circuit, and finds when the means over whole LO
+cycles of the quad current and the IF common mode stay within 2 % of their final values. The
+row ``startup_settling`` holds this to 1 us. The ``bias_loop`` bench still injects a step and
+an AC current into each loop's high-impedance node and reads the peaking of vbm and vbp.
+
+.. include:: generated/loops.rst
+
+The load drop now follows the core alone. Its spread over 30 samples is 14 to 17 mV at every
+corner and at both high-resistance crossings, and the extracted and schematic figures agree
+(next entry).
+
+.. include:: generated/load_drop.rst
+
+Quad current under its floor at the high-resistance crossings
+-------------------------------------------------------------
+
+With the drop held at half the switch's gate-source voltage, the quad current fell to 0.533 mA
+at ff, 85 C, 1.62 V with high-resistance loads and to 0.585 mA at ff, -40 C, 1.98 V, under the
+0.6 mA that the two-tone test needs. IIP3 at the cold one fell from +1.1 to -0.47 dBm.
+
+Cause: half the gate-source voltage does not depend on RL, so the quad current scales as 1/RL
+and is least where the loads are high.
+
+Fix: a long nfet (0.5/16 um) sinks about 0.13 uA from the reference out of the reference
+divider. The divider's Thevenin resistance is 0.75 of a segment and the sense divides by 4, so
+the target drop rises by 3 R_segment I. Both the segments and the loads are res_high_po, so
+this term is a fixed quad current of about 0.045 mA at any resistor corner. The nominal quad
+current is now at least 0.65 mA at every corner and crossing (operating point below).
+
+The cost is a higher drop where the loads are high and the switch's gate-source voltage is
+large, at the slow corners. There the worst of 30 samples comes within 8 mV of the 0.6 V row
+(ss_cold), still with 0.26 V or more between the nominal drop and the switch threshold. A
+longer sink would trade some of the floor for that margin.
 
 Gain close to its limit at ff_hot
 ---------------------------------
@@ -312,21 +301,31 @@ centre on the pair and neither takes both ends of the row. Each load is two para
 2.85 by 10.225 um in the order dummy, A, B, B, A, dummy, and the termination is two parallel
 devices of 5.73 by 2.305 um. A DC run of the devices alone with the kit's models at tt gives
 640 ohm and 100.0 ohm with the heads, where the old loads gave 623 ohm drawn and 626 ohm in the
-schematic. The load drop is therefore 0.47 V at tt, 0.01 V more than before (headroom bench).
+schematic. The load drop was therefore 0.01 V more than before at tt (headroom bench of that design).
 
 Less quad current at the slow corners after extraction
 ------------------------------------------------------
 
-In the headroom bench of the sign-off run the extracted core gives a load drop of 0.45 V at
-ss_hot and 0.41 V at ss_cold, against 0.50 and 0.47 V on the schematic (``runs/optable.txt``),
-while tt and the ff corners agree within 2 %. The quad current at ss_cold is then about 12 %
-lower than on the schematic.
+In the headroom bench the extracted core gave a load drop of 0.412 V at ss_hot and 0.416 V at
+ss_cold, against 0.457 and 0.472 V on the schematic, while tt agreed at 0.441 V. The quad
+current at ss_cold was about 12 % lower than on the schematic.
 
-Cause: not established. Magic extracts each finger as its own device, while the schematic main
-device (25 fingers) and its replica (5 fingers) are multi-finger instances. A check with the
-kit's models at a fixed gate voltage gives 2 to 5 % less current for 25 single fingers than for
-one 25-finger device, so the main device no longer scales exactly with its schematic replica.
-The rows keep their margins at ss_cold (gain 15.9 dB, IIP3 +1.8 dBm), so nothing was changed.
+Cause: finger geometry. Magic extracts each finger as a device of its own, while the schematic
+core and the bias replicas were multi-finger instances. The kit's models evaluate their
+geometry terms on the instance's whole width (the threshold shift, for one, has terms in 1/W
+and 1/(W L)), so they give a multi-finger instance another current than the same fingers drawn
+singly: a 75/0.18 um nfet with nf=25 carries 3.70 mA where 25 single 3 um fingers carry
+3.49 mA (tt, Vgs 0.95 V, Vds 0.8 V), and 2.88 against 2.25 mA at ss_cold. The loop then held
+the drawn core 10 to 12 % off its replica at the slow corners. At tt and this bias the two
+forms happen to agree, which hid the difference there.
+
+Fix: the schematic core is written as the single fingers that the layout draws, each device as
+a small subcircuit of fingers with the extraction's per-finger junction areas and perimeters
+(ad = as = 0.14 w, pd = ps = w + 0.28 um), and so is every replica and every mirror that sets a
+replica's current in the bias block. Copies made with m share one mismatch draw, so each finger
+is its own instance. LVS still matches, since netgen merges the parallel fingers. The headroom
+bench now gives the same drop extracted and on the schematic at every corner (table above,
+``runs/headroom_extracted_schematic.txt``).
 
 Offset of the extracted core
 ----------------------------
@@ -416,7 +415,7 @@ as missed.
 Frozen operating point
 ----------------------
 
-The sizes froze again after the load-drop loop and the layout rework. The core's devices are
+The sizes froze again after the load-drop loop was moved onto the core's IF outputs. The core's devices are
 these (the netlists hold the rest):
 
 .. list-table::
@@ -430,7 +429,7 @@ these (the netlists hold the rest):
    * - Main, xm1 and xm2
      - 75/0.18
      - 25
-     - 2.2 mA, gm 18.4 mS
+     - 2.14 mA, gm 18.5 mS (tt)
    * - Aux, xa1 and xa2
      - 60/0.18
      - 30
@@ -438,7 +437,7 @@ these (the netlists hold the rest):
    * - Bleed bottom, xb1 and xb2
      - 192/0.35
      - 48
-     - 1.6 mA, set by the load-drop loop
+     - 1.44 mA (tt), set by the load-drop loop
    * - Bleed cascode, xc1 and xc2
      - 192/0.15
      - 48
@@ -446,7 +445,7 @@ these (the netlists hold the rest):
    * - Quad, xq1 to xq4
      - 24/0.15
      - 6
-     - 0.67 mA through the on switch
+     - 0.79 mA through the on switch (tt)
    * - Loads, xrl1a to xrl2b
      - 2.85/10.225 res_high_po
      - 2 in parallel
@@ -456,109 +455,8 @@ these (the netlists hold the rest):
      - 12, 4
      - ratioed, crossing lifted
 
-The next table gives the operating point on the schematic (``runs/optable.txt``). The bleed
-margins are the bottom device's drop and the cascode's drop, each less its vdsat. The replica
-rows compare the load-drop loop's replica with the core.
+The next table gives the operating point on the schematic at the corners and crossings. The
+bleed margins are the bottom device's drop and the cascode's drop, each less its vdsat. The
+reference switch is the one-finger replica that sets the load-drop loop's reference.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 9 9 9 9 9 9
-
-   * - Quantity
-     - Unit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - ff_hot
-   * - Main current
-     - mA
-     - 2.22
-     - 2.18
-     - 2.14
-     - 2.32
-     - 2.21
-   * - Bleed current
-     - mA
-     - 1.63
-     - 1.66
-     - 1.55
-     - 1.66
-     - 1.59
-   * - Quad current, one switch
-     - mA
-     - 0.67
-     - 0.60
-     - 0.65
-     - 0.77
-     - 0.70
-   * - tp
-     - V
-     - 0.83
-     - 0.66
-     - 0.61
-     - 1.03
-     - 0.72
-   * - Replica drain less tp
-     - V
-     - -0.024
-     - -0.011
-     - -0.003
-     - -0.069
-     - -0.024
-   * - Main vds less vdsat
-     - V
-     - 0.70
-     - 0.48
-     - 0.49
-     - 0.95
-     - 0.58
-   * - vbpc
-     - V
-     - 0.29
-     - 0.16
-     - 0.08
-     - 0.51
-     - 0.34
-   * - Bleed bottom margin
-     - V
-     - 0.28
-     - 0.24
-     - 0.17
-     - 0.21
-     - 0.21
-   * - Bleed cascode margin
-     - V
-     - 0.20
-     - 0.18
-     - 0.41
-     - 0.32
-     - 0.16
-   * - Load drop
-     - V
-     - 0.44
-     - 0.46
-     - 0.47
-     - 0.42
-     - 0.41
-   * - Replica tp less tp
-     - V
-     - -0.010
-     - -0.008
-     - -0.009
-     - -0.012
-     - -0.011
-   * - Replica drop less load drop
-     - V
-     - 0.051
-     - 0.034
-     - 0.041
-     - 0.063
-     - 0.051
-   * - Switch threshold less load drop
-     - V
-     - 0.39
-     - 0.34
-     - 0.42
-     - 0.44
-     - 0.35
+.. include:: generated/operating_point.rst

@@ -6,8 +6,9 @@ keeps each fault that was shown, how the design answers it, and the run or test 
 it. Runs named ``runs/*.txt`` are make targets (``make recorded``) whose text output is
 committed. A second review of the architecture added cases C1 and C2, and a review of the first
 cut of the netlists, benches and measurement code added V1 to V7, and a review of the drawn and
-extracted core added V8 to V12. Figures marked extracted come
-from the sign-off run with the drawn core, the others from the schematic.
+extracted core added V8 to V12, and a review of the repaired core and its bias loop added V13 to
+V17. Figures marked extracted come from the sign-off run or a recorded run with the drawn core,
+the others from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,8 @@ from the sign-off run with the drawn core, the others from the schematic.
      - Budget from tp = vdd - Vgs of the on switch. The main replica sits under a replica
        switch with its gate at vdd, and its loop node is shifted above vbm so that the
        replica drain can follow tp when tp is above vbm (design notes). DC table over the
-       corners and crossings: tp 0.59 to 1.05 V, quad current 0.53 to 0.86 mA, main
-       vds - vdsat at least 0.46 V (schematic).
+       corners and crossings: tp 0.57 to 1.03 V, quad current 0.69 to 0.96 mA, main
+       vds - vdsat at least 0.43 V (schematic).
      - ``runs/optable.txt``, ``runs/crossings.txt``
    * - R3
      - An unratioed LO crossing lets tp sag at ss_cold.
@@ -47,9 +48,8 @@ from the sign-off run with the drawn core, the others from the schematic.
    * - R4
      - Quad current below the peak RF current at the test level.
      - breaks iip3 at cold corners
-     - Quad current 0.67 mA at tt and 0.60 to 0.77 mA over the corners. With the load drop
-       held by the bias loop (V8) it is 0.53 mA at the ff, 85 C, 1.62 V crossing with
-       high-resistance loads, under the 0.6 mA budget. The least current fed to a pair over
+     - Quad current 0.79 mA at tt and 0.69 to 0.90 mA over the corners, and at least
+       0.65 mA at every crossing since the load-drop target carries a quad-current floor (V15). The least current fed to a pair over
        the -25 dBm window is 0.18 mA at tt, 0.18 mA at ss_cold and 0.13 mA at ff_cold, and it
        reaches zero only at -20 dBm (schematic).
      - ``runs/level.txt`` (tt, ss_cold, ff_cold, schematic)
@@ -57,9 +57,9 @@ from the sign-off run with the drawn core, the others from the schematic.
      - Aux current and trim step mis-sized, and the quad caps the trim effect.
      - breaks iip3_over_trim_off
      - Main at its most negative g3 (-56 mA/V3), trim unit sized so the DC g3 cancels
-       between codes 3 and 4. The quad side still caps the trim effect below 1 dB (-0.19 dB
-       on the schematic and -0.16 dB extracted with the present sizes). The row is unmet
-       after three recorded attempts.
+       between codes 3 and 4. The quad side caps the trim effect below 1 dB (-0.12 dB on the
+       schematic with the present sizes, and the sign-off run's trim bench gives the extracted
+       figure). The row is unmet after three recorded attempts and out of reach (V17).
      - ``runs/gm.txt``, ``runs/trim_sweep.txt``, ``runs/attempts/``
    * - R6
      - A model gain fitted from DC sweeps misses the RF losses.
@@ -116,10 +116,10 @@ from the sign-off run with the drawn core, the others from the schematic.
        the other each LO cycle, a conductance of 2 f_LO C_tp across the IF, and the gain
        row fails at slow corners.
      - breaks conversion_gain
-     - Loads 640 ohm at 0.72 mA. The load drop is 0.41 to 0.50 V at the corners against a
-       switch threshold of 0.75 to 0.89 V, at least 0.30 V of margin for the IF swing (about
-       0.15 V a side at the test level), and 0.23 V at the fast, hot crossing with
-       high-resistance loads. The headroom bench holds the load drop to 0.6 V at every corner.
+     - Loads 640 ohm at 0.79 mA (tt). The load drop is 0.48 to 0.53 V at the corners against
+       a switch threshold of 0.75 to 0.89 V, at least 0.26 V of margin for the IF swing (about
+       0.15 V a side at the test level), and at least 0.25 V at the crossings. The headroom
+       bench holds the load drop to 0.6 V at every corner, in every mismatch sample too.
      - ``headroom`` bench and its goal; ``runs/optable.txt``, ``runs/crossings.txt``
    * - C2
      - A model fitted from a static 2.45 GHz run cannot see the IF output loading (ro and
@@ -134,8 +134,8 @@ from the sign-off run with the drawn core, the others from the schematic.
        has 0.23 V of drop against a 0.27 V vdsat and the bleed current is 6 % low.
      - eats margin, feeds IIP3 at ss
      - Cascodes 192 um in wells tied to their sources, vbpc from a cascode replica at the
-       same density hanging 0.64 V below vdd on a res_high_po. Bottom device 0.18 to 0.29 V
-       above vdsat, cascode 0.16 to 0.41 V, bleed current 1.55 to 1.58 mA over the corners.
+       same density hanging 0.64 V below vdd on a res_high_po. Bottom device 0.20 to 0.31 V
+       above vdsat, cascode 0.17 to 0.42 V, bleed current 1.36 to 1.48 mA over the corners.
      - ``runs/optable.txt`` (bleed_bottom_margin_v, bleed_cascode_margin_v)
    * - V2
      - The main replica's mirrors use other finger widths than the devices they copy, and the
@@ -144,8 +144,8 @@ from the sign-off run with the drawn core, the others from the schematic.
      - eats load-drop margin
      - Equal fingers within each mirror pair, the replica switch widened to 19.2 um (24 uA/um
        against 30 uA/um in an on quad switch), and the loop node shifted 0.3 V above vbm so
-       the replica drain can follow tp. The replica drain is within 0.06 V of tp and the
-       quad current 0.66 to 0.84 mA over the corners.
+       the replica drain can follow tp. The replica drain is within 0.03 V of tp at the
+       corners (operating-point table in the design notes).
      - ``runs/optable.txt`` (replica_drain_error_v), ``bias_loop`` bench, ``runs/crossings.txt``
    * - V3
      - The two-tone tests pass with the wanted tone taken at 30 MHz, the IM3 product at
@@ -194,9 +194,9 @@ from the sign-off run with the drawn core, the others from the schematic.
      - breaks a project row at crossings
      - A second loop in the bias sets vbp from a 1/5 replica of one whole side (main, aux,
        cascoded bleed in its own well, an on switch at the quad's density, three load segments)
-       against half the switch's gate-source voltage, taken from like res_high_po. The nominal
-       drop is 0.41 to 0.44 V at the corners (extracted), and every sample of the 30 at both
-       crossings is under 0.6 V. Both loops show no peaking with the other closed.
+       against half the switch's gate-source voltage, taken from like res_high_po. That loop
+       brought every sample of the 30 at both crossings under 0.6 V, and it was then moved onto
+       the core's own IF outputs (V14).
      - ``headroom`` bench (rows load_drop, load_drop_mismatch), ``bias_loop`` bench (rows
        bias_loop_peaking, drop_loop_peaking), ``runs/optable.txt``, ``runs/crossings.txt``
    * - V9
@@ -229,11 +229,11 @@ from the sign-off run with the drawn core, the others from the schematic.
      - The ``startup`` bench ramps the supply, the reference and the LO from zero in 20 ns,
        starting from the operating point of the unpowered circuit, and times the cycle means of
        the quad current and the IF common mode into 2 % of their final values. Both loops come
-       up without a start-up circuit (design notes, IF common mode followed the resistor corner).
-       Both figures settle in 240 to 383 ns at the five corners and 313 to 367 ns at the four
-       crossings (extracted).
+       up without a start-up circuit. Since V14 a follower holds the load-drop amplifier's output
+       just below its working range while the main bias comes up (design notes, Load-drop loop
+       copied its replica's mismatch). Settling times are in the loops table of the design notes.
      - ``startup`` bench (row startup_settling, at most 1 us, every corner),
-       ``runs/crossings.txt``
+       ``runs/loops.txt``, ``runs/crossings.txt``
    * - V12
      - The quad order ABBABA is not common-centroid (centroids 5.83 and 5.17 finger pitches),
        and the two pairs are mirror images, so a gradient's offsets add. The loads (2 um
@@ -245,3 +245,65 @@ from the sign-off run with the drawn core, the others from the schematic.
        parallel 5.73 by 2.305 um devices (100 ohm), both values from a DC run of the devices
        alone. LVS matches, and the offset sigma over 30 samples at tt is 3.5 mV (extracted).
      - ``signoff/mixer_core.toml`` (DRC, LVS), ``offset`` bench
+   * - V13
+     - The bias block's replicas were multi-finger instances while Magic extracts the core as
+       single fingers, and the kit's models give the two another current (a 75/0.18 um nfet
+       with nf=25 against 25 single 3 um fingers: 3.70 against 3.49 mA at tt, 2.88 against
+       2.25 mA at ss_cold). The loop held the drawn core 10 to 12 % off its replica at the
+       slow corners, and the headroom bench read 0.416 V extracted against 0.472 V on the
+       schematic at ss_cold.
+     - overstates slow-corner margins by 40 to 60 mV
+     - Every replica and every mirror that sets a replica's current, and the schematic core,
+       are written as the single fingers that the layout draws, with the extraction's
+       per-finger junction areas and perimeters, and no m=. The headroom bench now gives the
+       same load drop extracted and on the schematic at all five corners (design notes, Less
+       quad current at the slow corners after extraction).
+     - ``runs/headroom_extracted_schematic.txt``
+   * - V14
+     - The load-drop loop held a 1/5 replica of one core side and set the core open-loop, so
+       the replica's mismatch, multiplied about 3.3 times by the difference of the main and
+       bleed currents, went onto the core. The 30-sample sigma of the load drop at the fast,
+       cold, high-resistance crossing grew from 43.7 mV without the loop to 49.8 mV with it.
+     - eats the load-drop margin the loop was built for
+     - The loop senses the core's own IF common mode through two strings of res_high_po from
+       if_p and if_n (about 0.4 Mohm on each 640 ohm output), and only a one-finger replica
+       switch remains, for the reference. The sigma at that crossing is now about 16 mV.
+       The loop is shown stable by its loop gain, broken at the sense inputs with the main
+       loop closed, and it comes up from zero supply at every corner and crossing.
+     - ``drop_loop_gain`` bench (rows drop_loop_phase_margin, at least 45 degrees, and
+       drop_loop_gain_margin, at least 10 dB), ``headroom`` and ``startup`` benches,
+       ``runs/loops.txt``, ``runs/crossings.txt``
+   * - V15
+     - A drop held at half the switch's gate-source voltage does not depend on RL, so the
+       quad current fell as 1/RL to 0.533 mA at the fast, hot, high-resistance crossing,
+       under its 0.6 mA budget, and the IIP3 at the fast, cold, high-resistance crossing fell
+       from +1.1 to -0.47 dBm.
+     - eats IIP3 margin at crossings
+     - A sink of about 0.13 uA out of the reference divider adds a drop term proportional to
+       the divider's res_high_po, which is a fixed quad-current term of about 0.045 mA at any
+       resistor corner. The nominal quad current is at least 0.65 mA at every corner and
+       crossing. The cost is a higher drop at the slow corners, where the worst of the 150
+       mismatch samples comes within 8 mV of the 0.6 V row (design notes).
+     - ``runs/optable.txt``, ``runs/crossings.txt``, row load_drop_mismatch
+   * - V16
+     - The IIP3 picture still drew the design before the load-drop loop, several figures in
+       the design notes and in this table no longer matched their records, and the power-up
+       bench ran at trtol=20, which moved the cycle-mean drop by up to 2.6 %.
+     - misleads a reader
+     - ``make docs`` regenerates the pictures and the design notes' tables from the records,
+       and every figure in the notes names its run. The power-up bench runs at the default
+       truncation tolerance. At tt the final drop moved from 0.43299 to 0.43348 V and the
+       settling time stayed at 273.5 ns against trtol=20, for 18 % more CPU time.
+     - ``doc/plots.py``, ``doc/tables.py`` (``tests/test_tables.py``), ``startup`` bench
+   * - V17
+     - The trim row cannot be met. With an ideal linear transconductor in place of the main
+       and aux devices IIP3 is no higher than at code 0, forcing the aux current from 0 to
+       370 uA a side gains at most a few hundredths of a dB, and IIP3 plus gain stays near
+       18 dB throughout. The budget of +15 dBm for the quad, loads and bleeding alone was
+       wrong.
+     - the trim row is out of reach
+     - The bound is a recorded analysis bench of its own, which states that it is no
+       product netlist. The lock marks the row out of reach with the three attempt records,
+       and the row stays printed as unmet in ``signoff/pending`` with its best figure and
+       the bound (design notes, Trim gain far below 5 dB).
+     - ``bench/trim_bound.sp``, ``bench/trim_bound_ideal.sp``, ``runs/trim_bound.txt``

@@ -149,3 +149,117 @@ def trim_bound(record):
         "runs/trim_bound.txt",
         [40, 15, 15, 15, 15],
     )
+
+
+def operating_point(corner_record, crossing_record):
+    corners = read_record(corner_record)
+    crossings = read_record(crossing_record)
+    quantities = [
+        ("Main current", "mA", "main_ma", 2),
+        ("Bleed current", "mA", "bleed_ma", 2),
+        ("Quad current, one switch", "mA", "quad_ma", 2),
+        ("tp", "V", "tp_v", 2),
+        ("Main vds less vdsat", "V", "main_headroom_v", 2),
+        ("vbpc", "V", "vbpc_v", 2),
+        ("Bleed bottom margin", "V", "bleed_bottom_margin_v", 2),
+        ("Bleed cascode margin", "V", "bleed_cascode_margin_v", 3),
+        ("Load drop", "V", "load_drop_v", 3),
+        ("Switch threshold less load drop", "V", "switch_margin_v", 2),
+        ("Main replica drain less tp", "V", "replica_drain_error_v", 3),
+        ("Reference switch source less tp", "V", "replica_tp_error_v", 3),
+        ("Load-drop loop error, referred to the drop", "mV", "drop_loop_error_mv", 1),
+    ]
+    rows = []
+    for label, unit, name, digits in quantities:
+        row = [label, unit]
+        row += [number(pick(corners, "optable", corner, name), digits) for corner in CORNERS]
+        row += [number(pick(crossings, "optable", corner, name), digits) for corner in CROSSINGS]
+        rows.append(row)
+    return list_table(
+        "Operating point, LO held, schematic",
+        ["Quantity", "Unit"] + [HEADINGS[corner] for corner in CORNERS + CROSSINGS],
+        rows,
+        f"{corner_record} and {crossing_record}",
+        [26, 6] + [8] * 9,
+    )
+
+
+def load_drop(headroom_record, crossing_record):
+    headroom = read_record(headroom_record)
+    crossings = read_record(crossing_record)
+    rows = []
+    for corner in CORNERS:
+        spread = pick(headroom, "headroom", corner, "load_drop_side_v", mismatch=True)
+        rows.append([
+            HEADINGS[corner],
+            number(pick(headroom, "headroom", corner, "load_drop_v", command="extracted"), 3),
+            number(pick(headroom, "headroom", corner, "load_drop_v", command="--schematic"), 3),
+            number(spread["max"], 3),
+            number(spread["sigma"] * 1e3, 1),
+        ])
+    for corner in CROSSINGS:
+        try:
+            spread = pick(crossings, "headroom", corner, "load_drop_side_v", mismatch=True)
+            worst, sigma = number(spread["max"], 3), number(spread["sigma"] * 1e3, 1)
+        except RecordError:
+            worst, sigma = "not run", "not run"
+        rows.append([
+            HEADINGS[corner],
+            number(pick(crossings, "headroom", corner, "load_drop_v"), 3),
+            number(pick(crossings, "optable", corner, "load_drop_v"), 3),
+            worst,
+            sigma,
+        ])
+    return list_table(
+        "Load drop, LO held (headroom bench; the crossings' schematic figure from the operating point)",
+        ["Corner", "Extracted (V)", "Schematic (V)", "Worst of 30 samples, extracted (V)", "Sigma of 30 samples (mV)"],
+        rows,
+        f"{headroom_record} and {crossing_record}",
+        [24, 16, 16, 22, 22],
+    )
+
+
+def loops(loop_record, crossing_record):
+    corners = read_record(loop_record)
+    crossings = read_record(crossing_record)
+    rows = []
+    for runs, names in ((corners, CORNERS), (crossings, CROSSINGS)):
+        for corner in names:
+            rows.append([
+                HEADINGS[corner],
+                number(pick(runs, "drop_loop_gain", corner, "dc_loop_gain_db"), 1),
+                number(pick(runs, "drop_loop_gain", corner, "crossover_mhz"), 1),
+                number(pick(runs, "drop_loop_gain", corner, "phase_margin_deg"), 0),
+                number(pick(runs, "drop_loop_gain", corner, "gain_margin_db"), 1),
+                number(pick(runs, "bias_loop", corner, "drop_peaking_db"), 2),
+                number(pick(runs, "bias_loop", corner, "peaking_db"), 2),
+                number(pick(runs, "startup", corner, "settle_ns"), 0),
+            ])
+    return list_table(
+        "Bias loops and power-up, extracted core",
+        ["Corner", "Load-drop loop DC gain (dB)", "Crossover (MHz)", "Phase margin (deg)",
+         "Gain margin (dB)", "Load-drop loop peaking (dB)", "Main loop peaking (dB)", "Power-up (ns)"],
+        rows,
+        f"{loop_record} and {crossing_record}",
+        [20, 12, 11, 11, 11, 12, 12, 11],
+    )
+
+
+def main():
+    runs = ROOT / "runs"
+    OUT.mkdir(exist_ok=True)
+    tables = {
+        "operating_point.rst": operating_point(runs / "optable.txt", runs / "crossings.txt"),
+        "load_drop.rst": load_drop(runs / "headroom_extracted_schematic.txt", runs / "crossings.txt"),
+        "loops.rst": loops(runs / "loops.txt", runs / "crossings.txt"),
+        "trim_bound.rst": trim_bound(runs / "trim_bound.txt"),
+    }
+    for name, text in tables.items():
+        (OUT / name).write_text(text)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as error:
+        sys.exit(f"tables: {error}")

@@ -13,6 +13,7 @@ DC-coupled, because the Doppler band reaches down to DC.
           gate bias resistors   ── ap/an ─ aux nfet  ─┴ tp/tn ┤
                                                               └ quad (4 nfet) ─ if_p/if_n ─ 2 pF
  iref ── bias: main, aux (trim0..2), bleed biases                RL res_high_po ─ vdd
+          load-drop loop ◄── if_p/if_n common mode, through 0.4 Mohm strings
  lo_p/lo_n ── lo_buffer ── lo_a/lo_b ── last inverters (in the core) ── quad gates
 ```
 
@@ -59,16 +60,18 @@ wiring on each of tp and tn, where the schematic had estimated 15 fF.
 
 The bias holds two loops. The main replica loop sets vbm: a pfet mirror feeds a 1/5 replica of
 the main device under a replica switch, through a level-shift resistor. The load-drop loop sets
-vbp: a 1/5 replica of one core side (main, aux, cascoded bleed, an on switch and three load
-segments) is compared by a pfet error amplifier with half the switch's gate-source voltage,
-taken from like resistors, and the amplifier trims the current into the bleed diode. Neither
-loop has a start-up circuit, and neither needs one. Every current is mirrored from the
-reference, so the main loop's node is pulled up as soon as the reference conducts. The
-load-drop amplifier starts with its output at ground, where a fixed mirror already gives about
-three quarters of the bleed current, and it raises the current once the main devices conduct.
-The `startup` bench ramps the supply, the reference and the LO from zero together and finds the
-quad current and the IF common mode settled within 2 % after 240 to 383 ns at the five corners
-(extracted core).
+vbp from the core's own IF common mode, taken through res_high_po strings of about 0.4 Mohm from
+if_p and if_n. A pfet error amplifier holds it at half the on switch's gate-source voltage
+(from a one-finger replica switch and a divider of like resistors) plus a small term that keeps
+the quad current at least 0.65 mA where the loads are high, and it trims the current into the
+bleed diode. Every replica is written as the single fingers that the layout draws, so the
+schematic and the extracted core give the same operating point. The load-drop loop is shown
+stable by its loop gain, broken at the sense inputs with the main loop closed (rows
+drop_loop_phase_margin and drop_loop_gain_margin). Neither loop needs a start-up circuit: every
+current is mirrored from the reference, and while the main bias comes up a follower holds the
+amplifier output just below the controlled sink's range, so the loop takes over without a slow
+climb. The `startup` bench ramps the supply, the reference and the LO from zero together and
+times the quad current and the IF common mode into 2 % of their final values.
 
 The crossings of the ranges that the locked corners leave out (loads at the opposite
 resistance corner to the transistors, at both temperatures) were run once with the extracted
@@ -152,18 +155,18 @@ needs the GDS, because the models configuration simulates the extracted core.
 | `make sim BENCH=b CORNER=c` | one bench at one corner |
 | `make gds` | the core's GDS, `build/gds/mixer_core.gds`, from `layout/mixer_core.py` |
 | `make signoff` | the whole sign-off, as CI runs it |
-| `make recorded` | the recorded sweeps in `runs/` (operating point, level, g3, trim, settling, flatness, LO, crossings, LO coupling, CPU time) |
-| `make plots` | the three pictures above, after `make sim` and `make recorded` (needs matplotlib) |
+| `make recorded` | the recorded runs in `runs/` (operating point, level, g3, trim, settling, flatness, LO, crossings, LO coupling, CPU time, load drop extracted beside the schematic, both bias loops, the trim bound) |
+| `make docs` | the three pictures above and the design notes' tables in `doc/generated/`, after `make sim` and `make recorded` (the pictures need matplotlib) |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `netlist/` | input_network, bias, lo_buffer, mixer_core and the top level gunradar_mixer |
-| `bench/` | sign-off benches and the recorded sweeps (`sweep_*.sp`) |
+| `bench/` | sign-off benches, the recorded sweeps (`sweep_*.sp`) and the analysis benches of the trim bound (`trim_bound*.sp`), which are no product netlists |
 | `meas/` | two-tone, trim, zero-Doppler and g3 measurement code, run as bench post scripts, and the LO coupling balance of the extracted core |
 | `layout/` | the klayout.db script that draws mixer_core |
 | `tests/` | pytest cases for `meas/`, inputs and the two-tone mutation patches in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the models configuration of the whole mixer, the core's analog configuration, the locked limits and the pending list |
-| `runs/` | recorded sweep results, the crossings configuration and the trim attempt records |
-| `doc/` | porting note, design review table, design notes, plot and layout picture generators |
+| `runs/` | recorded results, their configurations (recorded, crossings, loops, analysis) and the trim attempt records |
+| `doc/` | porting note, design review table, design notes, the picture and table generators, and the tables they wrote (`doc/generated/`) |
