@@ -70,8 +70,9 @@ the others from the schematic.
    * - R7
      - Numerical floor and start-up leakage in the two-tone window.
      - breaks iip3 and trim
-     - reltol 1e-5, 1 ps step, 30 ns settling. IIP3 moves 0.05 dB at tt and 0.11 dB at
-       ss_cold between 20 and 30 ns of settling. The IM3 slope between -35 and -25 dBm at tt
+     - reltol 1e-5, 1 ps step, 30 ns settling. IIP3 moved 0.05 dB at tt and 0.11 dB at
+       ss_cold between 20 and 30 ns of settling (``runs/settle.txt``, recorded on the design
+       before the load-drop loop moved onto the core's outputs and not run again since). The IM3 slope between -35 and -25 dBm at tt
        is 3.2:1 and IIP3 falls from +4.1 to +3.2 dBm, which points at fifth-order distortion
        rather than a numerical floor (the floor would raise low-level IM3).
      - ``runs/settle.txt``, ``runs/level.txt``
