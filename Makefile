@@ -53,12 +53,12 @@ runs/trim_sweep.txt:
 
 # the trim row's bound, from the analysis benches
 runs/trim_bound.txt:
-	{ echo "# signoff sim runs/analysis.toml trim_bound --corner tt --schematic --at trim_code=0,4 --at p_tone_dbm=-25,-35"; \
-	  signoff sim runs/analysis.toml trim_bound --corner tt --schematic --at trim_code=0,4 --at p_tone_dbm=-25,-35; \
-	  echo "# signoff sim runs/analysis.toml trim_bound_ideal --corner tt --schematic --at gm_scale=1,0.5"; \
-	  signoff sim runs/analysis.toml trim_bound_ideal --corner tt --schematic --at gm_scale=1,0.5; \
-	  echo "# signoff sim runs/analysis.toml trim_bound --corner tt --schematic --at trim_code=1 --at aux_target_ua=0,80,185,370"; \
-	  signoff sim runs/analysis.toml trim_bound --corner tt --schematic --at trim_code=1 --at aux_target_ua=0,80,185,370; } > $@
+	{ echo "# signoff sim runs/analysis.toml trim_bound --corner tt --schematic -j 3 --at trim_code=0,4 --at p_tone_dbm=-25,-35"; \
+	  signoff sim runs/analysis.toml trim_bound --corner tt --schematic -j 3 --at trim_code=0,4 --at p_tone_dbm=-25,-35; \
+	  echo "# signoff sim runs/analysis.toml trim_bound_ideal --corner tt --schematic -j 3 --at gm_scale=1,0.5"; \
+	  signoff sim runs/analysis.toml trim_bound_ideal --corner tt --schematic -j 3 --at gm_scale=1,0.5; \
+	  echo "# signoff sim runs/analysis.toml trim_bound --corner tt --schematic -j 3 --at trim_code=1 --at aux_target_ua=0,20,40,80,185,370"; \
+	  signoff sim runs/analysis.toml trim_bound --corner tt --schematic -j 3 --at trim_code=1 --at aux_target_ua=0,20,40,80,185,370; } > $@
 
 runs/settle.txt:
 	{ for corner in tt ss_cold; do \

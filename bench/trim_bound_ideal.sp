@@ -8,15 +8,17 @@ gunradar mixer trim bound, ideal transconductor: analysis bench, not a product n
 * code-0 operating point, one side
 * Taken from the op that the trim_bound bench prints at tt, schematic, trim_code=0 (main 25 and
 * aux 30 fingers). Gate-bulk is counted with gate-source, since source and bulk are both vss.
-.param i_main = 2.1385m
-.param gm_main = 18.456m
-.param g_out = 0.80301m
-.param c_gs_main = 89.898f
-.param c_gd_main = 18.488f
-.param c_db_main = 21.374f
+* They belong to the bias of the run recorded in runs/trim_bound.txt and must be taken again
+* from that op whenever the bias changes.
+.param i_main = 2.2191m
+.param gm_main = 18.813m
+.param g_out = 0.81533m
+.param c_gs_main = 90.011f
+.param c_gd_main = 18.489f
+.param c_db_main = 21.213f
 .param c_gs_aux = 42.675f
 .param c_gd_aux = 14.782f
-.param c_db_aux = 17.190f
+.param c_db_aux = 17.061f
 
 * linear transconductor
 * Gate and drain are referred to their own DC through RC holds far slower than the run, so the
