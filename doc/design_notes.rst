@@ -22,7 +22,10 @@ near 18 dB whatever drives tp. We show this with an analysis bench at tt on the 
 side's main and aux devices, with the DC current, gm, capacitances and output conductance of
 the code-0 operating point that the first deck prints, so only the transconductor's
 nonlinearity is gone. The first deck forces the aux current from the bench over 0 to 370 uA a
-side.
+side. The record was made with the bias as it was before the load-drop loop moved onto the
+core's IF outputs (main current 2.22 mA, quad current 0.67 mA at tt). The present design gives
+code 4 0.12 dB below code 0 on the schematic (``runs/trim_sweep.txt``), so the picture has not
+changed.
 
 .. include:: generated/trim_bound.rst
 
@@ -261,10 +264,11 @@ way. A slower first stage (12 um pfet) or a stronger pull-down (16 um) moved the
 than 20 mV.
 
 Fix: none to the circuit. The ``gate_peak`` bench measures the gates on the extracted core at
-every corner. The gates go at most 0.15 V past a rail (below ground at ss_cold), the peak at
-ff_cold is 2.09 V, and a gate stays more than 50 mV above the supply for 24 to 51 ps of each
-LO period. The quad switches see at most 1.58 V across their gate oxide (ff_cold), because
-their sources and drains sit at 0.6 to 1.5 V. The inverters' own nfets see the 2.09 V from
+every corner. The gates go at most 0.14 V past a rail (below ground at ss_cold), the peak at
+ff_cold is 2.08 V, and a gate stays more than 50 mV above the supply for 24 to 52 ps of each
+LO period (``signoff sim signoff/gunradar_mixer.toml gate_peak``, extracted, present design).
+The quad switches see at most 1.54 V across their gate oxide (ff_cold), because
+their sources and drains sit at 0.6 to 1.5 V. The inverters' own nfets see the 2.08 V from
 drain to source while their gates rise. Two project rows hold the excursion to 0.2 V, which
 keeps the drain junctions of the inverters well off, and the quad oxide voltage to 1.98 V,
 the top of the supply range.
@@ -280,9 +284,10 @@ a finger layout adds about 14 fF to the substrate on its own.
 
 Fix: the drain met1 of the tp and tn strips stops at the met2 bus, which gave 47 fF. The
 cascodes, made four times wider and taller for the bleed headroom, brought it to 62 fF, and
-the layout with the LO inverters on the axis has 65 fF. The extracted core gives 14.4 dB of
-gain and +3.3 dBm of IIP3 at tt against 15.0 dB and +3.2 dBm on the schematic (twotone bench,
-sign-off run, and the schematic run in ``runs/settle.txt``).
+the layout with the LO inverters on the axis has 65 fF. With the present bias the extracted core
+gives 14.3 dB of gain and +4.9 dBm of IIP3 at tt (``signoff sim signoff/gunradar_mixer.toml
+twotone --corner tt``) against 14.9 dB and +4.4 dBm on the schematic (``runs/trim_sweep.txt``,
+code 4).
 
 Quad and resistors off their matching rules
 -------------------------------------------
@@ -383,8 +388,9 @@ The figures come from ``signoff sim signoff/gunradar_mixer.toml offset --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0``. The project row ``if_offset_nominal`` holds the
 nominal offset within 1 mV at every corner. Over 30 mismatch samples at tt the sigma was
 3.96 mV with this layout and the bias as it was (4.1 mV before), from ``signoff sim
-signoff/gunradar_mixer.toml offset --corner tt``, and it is 3.5 mV with the load-drop loop as
-well (sign-off run).
+signoff/gunradar_mixer.toml offset --corner tt``, and it was 3.5 mV with the replica load-drop
+loop (sign-off run of that design). It has not been run outside CI since the loop moved onto the
+core's IF outputs.
 
 Flatness read the aux input's coupling
 --------------------------------------
@@ -397,7 +403,7 @@ Cause: the specification's figure is the IF output network alone, and the aux pa
 the input.
 
 Fix: the bench now drives a differential AC current into tp and tn with the RF input quiet and
-reads the IF output. The response is 0.67 to 0.76 dB lower at 30 MHz than at 1 MHz over the
+reads the IF output. The response is 0.65 to 0.74 dB lower at 30 MHz than at 1 MHz over the
 corners (extracted), from the 2 pF loads against the 640 ohm loads and the switch resistance.
 
 Noise figure referred to the circuit temperature
@@ -408,7 +414,8 @@ circuit temperature. The noise factor refers the source to 290 K, so at 85 C the
 0.9 dB low.
 
 Fix: the bench rescales the added noise to a 290 K source, F = 1 + (F_bench - 1) T/290. The
-estimate is now 12.8 dB at tt and 14.6 dB at ff_hot with the extracted core, so the noise
+estimate was 12.8 dB at tt and 14.6 dB at ff_hot with the extracted core (sign-off run of the
+design before the load-drop loop moved onto the core's IF outputs), so the noise
 stretch row (14 dB) is missed at ff_hot. Being a stretch row, it gates nothing and is printed
 as missed.
 

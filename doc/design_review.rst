@@ -50,9 +50,9 @@ the others from the schematic.
      - breaks iip3 at cold corners
      - Quad current 0.79 mA at tt and 0.69 to 0.90 mA over the corners, and at least
        0.65 mA at every crossing since the load-drop target carries a quad-current floor (V15). The least current fed to a pair over
-       the -25 dBm window is 0.18 mA at tt, 0.18 mA at ss_cold and 0.13 mA at ff_cold, and it
-       reaches zero only at -20 dBm (schematic).
-     - ``runs/level.txt`` (tt, ss_cold, ff_cold, schematic)
+       the -25 dBm window is 0.28 mA at tt, and it nears zero only at -20 dBm (schematic; the
+       record now holds tt alone).
+     - ``runs/level.txt`` (tt, schematic)
    * - R5
      - Aux current and trim step mis-sized, and the quad caps the trim effect.
      - breaks iip3_over_trim_off
@@ -73,7 +73,7 @@ the others from the schematic.
      - reltol 1e-5, 1 ps step, 30 ns settling. IIP3 moved 0.05 dB at tt and 0.11 dB at
        ss_cold between 20 and 30 ns of settling (``runs/settle.txt``, recorded on the design
        before the load-drop loop moved onto the core's outputs and not run again since). The IM3 slope between -35 and -25 dBm at tt
-       is 3.2:1 and IIP3 falls from +4.1 to +3.2 dBm, which points at fifth-order distortion
+       is 3.5:1 and IIP3 falls from +7.0 to +4.4 dBm, which points at fifth-order distortion
        rather than a numerical floor (the floor would raise low-level IM3).
      - ``runs/settle.txt``, ``runs/level.txt``
    * - R8
@@ -83,9 +83,8 @@ the others from the schematic.
        (res low at ss cold, res high at ff cold and 1.98 V, res high at ff hot) were run with
        the extracted core. The fast and cold crossing with high-resistance loads missed the
        IIP3 row (-4.4 dBm on the schematic) before the main replica was mended. Now the
-       least gain is 12.1 dB and the least IIP3 -0.5 dBm over the four (extracted). The
-       IIP3 there fell from +1.1 dBm when the load-drop loop (V8) took quad current away at
-       high-resistance loads.
+       least gain is 12.0 dB and the least IIP3 +1.6 dBm over the four (extracted), since the
+       quad current has its floor at high-resistance loads (V15).
      - ``runs/crossings.txt``
    * - R9
      - Zero-Doppler figure from a stale or wrongly combined measure.
@@ -103,7 +102,10 @@ the others from the schematic.
        offset row and the second bias loop, a whole CI run on eight cores took 17 minutes and
        114 CPU-minutes, so it needs about an hour on two cores. It was not run on two cores after the
        core was drawn. The CPU times in ``runs/cpu.txt`` were taken beside other runs and read
-       high (the offset bench 1390 s against 882 s on a quiet machine before).
+       high (the offset bench 1390 s against 882 s on a quiet machine before). Since V13 the bias
+       is simulated as single fingers too, and a two-tone run at tt takes about 13 minutes
+       beside two others, twice as long as before, so the benches' time-outs were doubled. A
+       whole CI run of this design was not completed outside CI (``runs/ci.txt``).
      - ``runs/cpu.txt``, ``runs/ci.txt``
    * - R11
      - Corner closure and layout in one session.
@@ -119,7 +121,7 @@ the others from the schematic.
      - breaks conversion_gain
      - Loads 640 ohm at 0.79 mA (tt). The load drop is 0.48 to 0.53 V at the corners against
        a switch threshold of 0.75 to 0.89 V, at least 0.26 V of margin for the IF swing (about
-       0.15 V a side at the test level), and at least 0.25 V at the crossings. The headroom
+       0.15 V a side at the test level), and at least 0.24 V at the crossings. The headroom
        bench holds the load drop to 0.6 V at every corner, in every mismatch sample too.
      - ``headroom`` bench and its goal; ``runs/optable.txt``, ``runs/crossings.txt``
    * - C2
@@ -160,30 +162,31 @@ the others from the schematic.
        noise figure 0.9 dB low at 85 C.
      - false pass of the noise stretch row
      - The added noise is rescaled to a 290 K source, F = 1 + (F_bench - 1) T/290. The estimate
-       is 12.8 dB at tt and 14.6 dB at ff_hot (extracted), so the stretch row is missed there.
+       was 12.8 dB at tt and 14.6 dB at ff_hot (extracted, before V14), so the stretch row was
+       missed there. The present design's figure is CI's.
      - ``noise`` bench
    * - V5
      - Flatness referred to the main gates keeps the aux path's own coupling high-pass
        (20 kohm with about 0.4 pF), +0.09 dB at code 4 against -0.19 dB at code 0.
      - wrong figure for if_flatness
      - The flatness bench drives a differential AC current into tp and tn with the RF input
-       quiet, so only the quad, loads and IF load enter. -0.67 to -0.76 dB over the corners
+       quiet, so only the quad, loads and IF load enter. -0.65 to -0.74 dB over the corners
        (extracted).
      - ``flatness`` bench; ``runs/flatness.txt`` (pins, gates and drains)
    * - V6
      - The gain margin at ff_hot is 0.55 dB on the schematic before layout capacitance.
      - breaks conversion_gain after extraction
      - Loads 640 ohm and a 24 um quad before the sizes froze. With the drawn core, whose tp
-       carries 65 fF of wiring, ff_hot gives 11.53 dB of gain and 11.63 dB at zero Doppler
-       (extracted).
+       carries 65 fF of wiring, ff_hot gives 11.34 dB of gain and 11.44 dB at zero Doppler
+       with the present bias (extracted).
      - ``twotone`` and ``doppler`` benches
    * - V7
      - The quad gates overshoot the rails through the last inverters' gate-drain coupling:
        2.10 V at ff_cold on a 1.98 V supply, and about 0.1 V below ground.
      - device stress
-     - Measured on the extracted core at every corner. The gates go at most 0.15 V past a rail
-       (ss_cold), and more than 50 mV past it for 24 to 51 ps of each LO period. No quad switch sees more than
-       1.58 V across its gate oxide. Rows hold the excursion to 0.2 V, below the point where
+     - Measured on the extracted core at every corner. The gates go at most 0.14 V past a rail
+       (ss_cold), and more than 50 mV past it for 24 to 52 ps of each LO period. No quad switch sees more than
+       1.54 V across its gate oxide. Rows hold the excursion to 0.2 V, below the point where
        the inverters' drain junctions would conduct, and the oxide voltage to 1.98 V.
      - ``gate_peak`` bench, rows quad_gate_excursion and quad_gate_oxide
    * - V8
@@ -244,7 +247,7 @@ the others from the schematic.
      - Each quad pair is ABB, gap, AAB, so both switches share the pair's centroid. The loads
        are two parallel 2.85 by 10.225 um segments with dummies (640 ohm), the termination two
        parallel 5.73 by 2.305 um devices (100 ohm), both values from a DC run of the devices
-       alone. LVS matches, and the offset sigma over 30 samples at tt is 3.5 mV (extracted).
+       alone. LVS matches, and the offset sigma over 30 samples at tt was 3.5 mV (extracted, before V14).
      - ``signoff/mixer_core.toml`` (DRC, LVS), ``offset`` bench
    * - V13
      - The bias block's replicas were multi-finger instances while Magic extracts the core as

@@ -22,40 +22,47 @@ are plain ngspice decks that include the top level `netlist/gunradar_mixer.spice
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/gunradar_mixer.toml` with the trim at
-code 4. The core (`mixer_core`) is drawn and simulated from its C-only extraction in every
-bench, while the input network, bias and LO buffer are schematic. signoff's own table calls
-every figure "on the schematic" because three blocks are, but each run's deck holds the core as
-extracted by Magic. Worst is over the five locked corners tt, ss_hot, ss_cold, ff_cold and
-ff_hot, except where the row holds at tt only. Nothing here comes from a model yet.
+The figures below are from runs of `signoff sim signoff/gunradar_mixer.toml BENCH --corner ...`
+of this design and from the records in `runs/`, with the trim at code 4. The core
+(`mixer_core`) is drawn and simulated from its C-only extraction, while the input network, bias
+and LO buffer are schematic. signoff's own table calls every such figure "on the schematic"
+because three blocks are, but each run's deck holds the core as extracted by Magic. The
+two-tone rows were run at tt, ss_cold (the IIP3-worst corner before) and ff_hot (the
+gain-worst corner) only, and the other rows at all five locked corners. The whole sign-off run
+over every row and corner is CI's, and its verdict is the one that counts. Three figures were
+not run on this design outside CI (the extracted trim effect, the offset sigma over 30 samples
+and the noise estimate), and their cells say so. Nothing here comes from a model yet.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Conversion gain at 20 MHz IF | at least 10 dB | 14.4 dB | 11.5 dB (ff_hot) | met |
-| IIP3 | at least -4 dBm | +3.3 dBm | +1.5 dBm (ss_cold) | met |
-| IIP3 over trim code 0 | at least 5 dB | -0.16 dB | tt only | unmet, pending |
-| IF flatness, 30 MHz against 1 MHz | within 3 dB | -0.73 dB | -0.76 dB (ss_hot) | met |
-| Core IF flatness (signoff/mixer_core.toml) | within 3 dB | -0.73 dB | -0.76 dB (ss_hot) | met |
-| IF offset sigma, 30 samples | at most 20 mV | 3.5 mV | tt only | met |
-| Total power | at most 17 mW | 13.7 mW | tt only | met |
-| Zero-Doppler conversion gain (function) | at least 10 dB | 14.5 dB | 11.6 dB (ff_hot) | met |
+| Conversion gain at 20 MHz IF | at least 10 dB | 14.3 dB | 11.3 dB (ff_hot, of tt, ss_cold, ff_hot) | met |
+| IIP3 | at least -4 dBm | +4.9 dBm | +2.3 dBm (ss_cold, of tt, ss_cold, ff_hot) | met |
+| IIP3 over trim code 0 | at least 5 dB | -0.12 dB on the schematic (`runs/trim_sweep.txt`); extracted in CI | tt only | unmet, out of reach, pending |
+| IF flatness, 30 MHz against 1 MHz | within 3 dB | -0.72 dB | -0.74 dB (ss_hot) | met |
+| Core IF flatness (signoff/mixer_core.toml) | within 3 dB | in CI | | |
+| IF offset sigma, 30 samples | at most 20 mV | in CI | tt only | |
+| Total power | at most 17 mW | 12.8 mW | tt only | met |
+| Zero-Doppler conversion gain (function) | at least 10 dB | 14.4 dB | 11.4 dB (ff_hot) | met |
 | Model gain error | within 0.5 dB | | | no model yet, pending |
-| DSB noise figure, estimate (stretch) | at most 14 dB | 12.8 dB | 14.6 dB (ff_hot) | missed (stretch) |
+| DSB noise figure, estimate (stretch) | at most 14 dB | in CI | | |
 | IIP2 of the model (stretch) | at least +40 dBm | | | no model yet |
-| Load drop (project row) | at most 0.6 V | 0.44 V | 0.44 V (tt) | met |
-| Load drop, 30 mismatch samples at each corner (project row) | at most 0.6 V | 0.51 V | 0.51 V (tt, sample 19) | met |
+| Load drop (project row) | at most 0.6 V | 0.517 V | 0.534 V (ss_cold) | met |
+| Load drop, 30 mismatch samples at each corner (project row) | at most 0.6 V | 0.571 V | 0.592 V (ss_cold, sample 22) | met |
 | Main bias loop peaking (project row) | at most 1 dB | 0 dB | 0 dB | met |
-| Load-drop loop peaking (project row) | at most 1 dB | 0 dB | 0 dB | met |
-| Power-up settling within 2 % (project row) | at most 1000 ns | 273 ns | 383 ns (ss_cold) | met |
+| Load-drop loop peaking (project row) | at most 1 dB | 0.32 dB | 0.57 dB (ss_cold) | met |
+| Load-drop loop phase margin (project row) | at least 45 degrees | 63 degrees | 61 degrees (ss_cold) | met |
+| Load-drop loop gain margin (project row) | at least 10 dB | 14.2 dB | 13.5 dB (ss_cold) | met |
+| Power-up settling within 2 % (project row) | at most 1000 ns | 301 ns | 352 ns (ss_hot) | met |
 | Nominal IF offset (project row) | within 1 mV | 0.08 mV | 0.10 mV (ff_cold) | met |
 | Quad gate excursion past a rail (project row) | at most 0.2 V | 0.11 V | 0.14 V (ss_cold) | met |
-| Quad gate oxide voltage (project row) | at most 1.98 V | 1.41 V | 1.60 V (ff_cold) | met |
+| Quad gate oxide voltage (project row) | at most 1.98 V | 1.34 V | 1.54 V (ff_cold) | met |
 
-Against the typical budgets of *gunradar mixer: architecture* (Budgets): gain 14.4 dB (about
-15 dB), IIP3 +3.3 dBm (+4 dBm), trim effect -0.16 dB (5 dB), power 13.7 mW (11 mW). The
-noise figure is an estimate from `.noise` at a static LO state, scaled for switching and
-referred to a 290 K source, as the noise bench explains. The extracted core gives 0.55 dB less
-gain than the schematic at tt (15.0 dB, `runs/settle.txt`). Its extraction carries 65 fF of
+The load drop, loop and power-up figures are in `runs/headroom_extracted_schematic.txt` and
+`runs/loops.txt`. Against the typical budgets of *gunradar mixer: architecture* (Budgets):
+gain 14.3 dB (about 15 dB), IIP3 +4.9 dBm (+4 dBm), power 12.8 mW (11 mW). The noise figure is
+an estimate from `.noise` at a static LO state, scaled for switching and referred to a 290 K
+source, as the noise bench explains. The extracted core gives 0.6 dB less gain than the
+schematic at tt (14.9 dB, `runs/trim_sweep.txt` at code 4). Its extraction carries 65 fF of
 wiring on each of tp and tn, where the schematic had estimated 15 fF.
 
 The bias holds two loops. The main replica loop sets vbm: a pfet mirror feeds a 1/5 replica of
@@ -74,13 +81,13 @@ climb. The `startup` bench ramps the supply, the reference and the LO from zero 
 times the quad current and the IF common mode into 2 % of their final values.
 
 The crossings of the ranges that the locked corners leave out (loads at the opposite
-resistance corner to the transistors, at both temperatures) were run once with the extracted
-core (`runs/crossings.txt`). The least gain there is 12.1 dB (ss, 85 C, 1.62 V, low-resistance
-loads) and the least IIP3 -0.5 dBm (ff, -40 C, 1.98 V, high-resistance loads). Every one of 30
-mismatch samples keeps the load drop under 0.6 V at both high-resistance crossings (worst
-0.517 V). Because the loop holds the drop there, those crossings carry less quad current
-(0.53 mA at ff, 85 C, 1.62 V, schematic), and the bleed cascode keeps only 0.03 V above its
-vdsat at that crossing, against at least 0.16 V at the locked corners.
+resistance corner to the transistors, at both temperatures) were run with the extracted core
+(`runs/crossings.txt`). The least gain there is 12.0 dB (ss, 85 C, 1.62 V, low-resistance
+loads) and the least IIP3 +1.6 dBm (ff, 85 C, 1.62 V, high-resistance loads). The quad current
+stays at least 0.65 mA at every crossing (schematic), and all 30 mismatch samples keep the load
+drop under 0.6 V at both high-resistance crossings (the load-drop table in the design notes).
+The bleed cascode keeps only 0.04 V above its vdsat at ff, 85 C, 1.62 V with high-resistance
+loads, against at least 0.17 V at the locked corners.
 
 `signoff/pending` lists every row and part that is not met or not built, and the design notes
 explain the trim shortfall and the changes made to close the corners.
