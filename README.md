@@ -130,7 +130,7 @@ list. `signoff/gunradar_mixer.toml` (kind models) runs every bench at the five l
 with the core simulated from its extraction, and `signoff/mixer_core.toml` (kind analog) holds
 the drawn core to DRC, LVS and its flatness row. Besides the specification's rows, the project
 adds rows for the load drop (at every corner, and over 30 mismatch samples at each corner), the
-peaking of both bias loops, the power-up settling time, the nominal IF offset, and the quad
+peaking of both bias loops, the load-drop loop's phase and gain margins, the power-up settling time, the nominal IF offset, and the quad
 gates' excursion past the rails and the largest voltage across a quad switch's gate oxide.
 
 The mixer has no clocked or synthesised logic. The trim is three static pins, decoded by
