@@ -26,17 +26,17 @@ The figures below are from runs of `signoff sim signoff/gunradar_mixer.toml BENC
 of this design and from the records in `runs/`, with the trim at code 4. The core
 (`mixer_core`) is drawn and simulated from its C-only extraction, while the input network, bias
 and LO buffer are schematic. signoff's own table calls every such figure "on the schematic"
-because three blocks are, but each run's deck holds the core as extracted by Magic. The
-two-tone rows were run at tt, ss_cold (the IIP3-worst corner before) and ff_hot (the
-gain-worst corner) only, and the other rows at all five locked corners. The whole sign-off run
+because three blocks are, but each run's deck holds the core as extracted by Magic. Every row
+shown was run at all five locked corners (the two-tone rows in the clean run of
+`signoff run signoff/gunradar_mixer.toml --only faults` on a fresh clone). The whole sign-off run
 over every row and corner is CI's, and its verdict is the one that counts. Three figures were
 not run on this design outside CI (the extracted trim effect, the offset sigma over 30 samples
 and the noise estimate), and their cells say so. Nothing here comes from a model yet.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Conversion gain at 20 MHz IF | at least 10 dB | 14.3 dB | 11.3 dB (ff_hot, of tt, ss_cold, ff_hot) | met |
-| IIP3 | at least -4 dBm | +4.9 dBm | +2.3 dBm (ss_cold, of tt, ss_cold, ff_hot) | met |
+| Conversion gain at 20 MHz IF | at least 10 dB | 14.3 dB | 11.3 dB (ff_hot) | met |
+| IIP3 | at least -4 dBm | +4.9 dBm | +1.5 dBm (ss_hot) | met |
 | IIP3 over trim code 0 | at least 5 dB | -0.12 dB on the schematic (`runs/trim_sweep.txt`); extracted in CI | tt only | unmet, out of reach, pending |
 | IF flatness, 30 MHz against 1 MHz | within 3 dB | -0.72 dB | -0.74 dB (ss_hot) | met |
 | Core IF flatness (signoff/mixer_core.toml) | within 3 dB | in CI | | |
