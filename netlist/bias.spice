@@ -189,7 +189,7 @@ xkd1a clamp_top clamp_top clamp_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=
 xkd1b clamp_top clamp_top clamp_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28
 xkd2a clamp_mid clamp_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28
 xkd2b clamp_mid clamp_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28
-xkf vdd clamp_top amp_out vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28 $ half a sink finger's W/L, so it passes at most 0.25 uA in operation (optable, schematic, hot with low-resistance loads)
+xkf vdd clamp_top amp_out vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=0.56 as=0.56 pd=4.28 ps=4.28 $ half a sink finger's W/L, so it passes a few nA at most in operation (optable, schematic, corners and crossings)
 xcc amp_out vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF, the dominant pole
 
 .ends bias
