@@ -5,9 +5,11 @@ RECORD  := runs/recorded.toml
 CORNER  ?= tt
 BENCH   ?= twotone
 PYTHON  ?= python3
+SIGNOFF_RUN ?= build/signoff/gunradar_mixer/spec
+CORE_RUN    ?= build/signoff/mixer_core/spec
 BENCHES := twotone trim doppler flatness offset power noise headroom bias_loop gate_peak startup
 
-.PHONY: test sim signoff lock gds recorded plots tables docs clean
+.PHONY: test sim signoff lock gds recorded plots tables docs datasheet clean
 
 test:
 	$(PYTHON) -m pytest tests -q
@@ -128,6 +130,10 @@ plots: gds
 
 tables:
 	$(PYTHON) doc/tables.py
+
+# datasheet tables and plots from a whole sign-off run and the records (needs matplotlib)
+datasheet:
+	$(PYTHON) doc/datasheet.py --signoff-run $(SIGNOFF_RUN) --core-run $(CORE_RUN)
 
 clean:
 	rm -rf build
