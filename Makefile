@@ -9,7 +9,7 @@ SIGNOFF_RUN ?= build/signoff/gunradar_mixer/spec
 CORE_RUN    ?= build/signoff/mixer_core/spec
 BENCHES := twotone trim doppler flatness offset power noise headroom bias_loop gate_peak startup
 
-.PHONY: test sim signoff lock gds recorded plots tables docs datasheet clean
+.PHONY: test sim signoff lock gds recorded records plots tables docs datasheet clean
 
 test:
 	$(PYTHON) -m pytest tests -q
@@ -119,6 +119,36 @@ runs/cpu.txt: build/gds/mixer_core.gds
 	for bench in $(BENCHES); do \
 	  /usr/bin/time -a -o $@ -f "$$bench cpu_s = %U+%S" signoff sim $(CONFIG) $$bench --corner tt > /dev/null; \
 	done
+
+# long records through the model fitted at tt, with transistor points beside them
+RECORDS   := build/records
+MODEL_FIT := $(RECORDS)/fit/spec/model/tt
+LEVELS    := -25,-15,-10,-8,-6,-4
+
+records: runs/model_level.txt runs/model_level_transistors.txt runs/model_response.txt \
+         runs/model_iip3.txt runs/model_speed.txt
+
+$(MODEL_FIT)/model_params.txt: build/gds/mixer_core.gds
+	signoff sim $(CONFIG) model --corner tt --out $(RECORDS)/fit
+
+runs/model_level.txt: $(MODEL_FIT)/model_params.txt
+	$(PYTHON) -m meas.model_records level --fit $(MODEL_FIT) --out $@ --work $(RECORDS)/level
+
+runs/model_response.txt: $(MODEL_FIT)/model_params.txt
+	$(PYTHON) -m meas.model_records response --fit $(MODEL_FIT) --out $@ --work $(RECORDS)/response
+
+runs/model_speed.txt: $(MODEL_FIT)/model_params.txt
+	$(PYTHON) -m meas.model_records speed --fit $(MODEL_FIT) --out $@ --work $(RECORDS)/speed
+
+runs/model_level_transistors.txt: build/gds/mixer_core.gds
+	mkdir -p $(RECORDS)
+	{ echo "# signoff sim runs/model.toml one_tone --corner tt -j 3 --at p_tone_dbm=$(LEVELS)"; \
+	  signoff sim runs/model.toml one_tone --corner tt -j 3 --at p_tone_dbm=$(LEVELS); } > $(RECORDS)/one_tone.txt
+	$(PYTHON) -m meas.model_records transistors --sim-output $(RECORDS)/one_tone.txt --out $@
+
+runs/model_iip3.txt: build/gds/mixer_core.gds
+	{ echo "# signoff sim $(CONFIG) model_iip3 --corner $(CORNERS) -j 5"; \
+	  signoff sim $(CONFIG) model_iip3 --corner $(CORNERS) -j 5; } > $@
 
 # pictures and tables of the docs, from the tt two-tone of `make sim` and the recorded runs
 docs: plots tables

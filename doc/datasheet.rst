@@ -276,9 +276,12 @@ It is the module gunradar_mixer in model/gunradar_mixer.sv, with these ports:
      - IF output voltages (V)
 
 Its parameters are fitted at one corner and one trim code. The command bench ``model`` fits
-them from block runs at each corner of the sign-off run and writes them to a parameter file in
-its run folder, and a testbench that simulates a given corner overrides the module's
-parameters with that corner's set. The trim input must carry the fitted code. For example:
+them from block runs at each corner of the sign-off run and writes them, one ``NAME = value``
+line each, to ``model_params.txt`` in its run folder. A testbench that simulates a given
+corner overrides the module's parameters with that corner's set (``iverilog -g2012
+-Ptop.NAME=value``, as meas/model_sim.py does), and the time step DT (25 ps by default) can be
+raised to 50 ps for long records. The trim input must carry the fitted code, and any other
+code drives both outputs to NaN with an error message. For example:
 
 .. code-block:: systemverilog
 

@@ -7,7 +7,7 @@ it. Runs named ``runs/*.txt`` are make targets (``make recorded``) whose text ou
 committed. A second review of the architecture added cases C1 and C2, and a review of the first
 cut of the netlists, benches and measurement code added V1 to V7, and a review of the drawn and
 extracted core added V8 to V12, and a review of the repaired core and its bias loop added V13 to
-V17. Figures marked extracted come from the sign-off run or a recorded run with the drawn core,
+V17. A review of the model's plan added M1 to M5. Figures marked extracted come from the sign-off run or a recorded run with the drawn core,
 the others from the schematic.
 
 .. list-table::
@@ -64,9 +64,10 @@ the others from the schematic.
    * - R6
      - A model gain fitted from DC sweeps misses the RF losses.
      - breaks model_gain_error
-     - Not built yet. The model is to take its RF transconductance from a 2.45 GHz AC run
-       with the quad held, and its IF output impedance as in C2.
-     - ``model_gain_error``, later
+     - The model takes its transconductance from a 2.45 GHz AC run with tp and tn held (M1),
+       its transconductor shape from a DC sweep about the operating point, and its switching
+       gain and IF output impedance from transients with the LO running (C2).
+     - ``model`` bench, ``model_gain_error`` at every corner
    * - R7
      - Numerical floor and start-up leakage in the two-tone window.
      - breaks iip3 and trim
@@ -128,9 +129,9 @@ the others from the schematic.
      - A model fitted from a static 2.45 GHz run cannot see the IF output loading (ro and
        C_tp in triode), so its gain reads more than 0.5 dB high.
      - breaks model_gain_error
-     - Not built yet. The model is to fit its IF output impedance from a small 20 MHz
-       current between if_p and if_n with the LO running, at each corner.
-     - ``model_gain_error``, later
+     - The model fits its IF output impedance from a 10 uA, 20 MHz current between if_p and
+       if_n with the LO running, at each corner, as a single-ended R and C.
+     - ``model`` bench, ``model_gain_error`` at every corner
    * - V1
      - The bleed cascode's bias diode (0.6/0.15 um at 106 uA) needs about 1.6 V, so its sink
        goes into triode and vbpc sits at 0.05 to 0.34 V. At ss_cold the bottom bleed device
@@ -311,3 +312,52 @@ the others from the schematic.
        and the row stays printed as unmet in ``signoff/pending`` with its best figure and
        the bound (design notes, Trim gain far below 5 dB).
      - ``bench/trim_bound.sp``, ``bench/trim_bound_ideal.sp``, ``runs/trim_bound.txt``
+   * - M1
+     - The tp loss counted twice: a transconductance taken with the quad held already carries
+       the loss into tp's capacitance and the main device's output conductance, and a switching
+       gain from a current injected into tp carries it again, so the model would read 0.6 to
+       2.3 dB low.
+     - breaks model_gain_error
+     - The model's transconductance is the short-circuit one (tp and tn held by 1 F), and its
+       switching gain is V_IF / (Z_IF I_tp) from the injection into tp and tn with the LO
+       running, with Z_IF from a 20 MHz current between the IF outputs. The bench runs the
+       fitted quad side and IF network on the injection's stimulus and fails if they miss
+       its V_IF / I_tp by more than 0.05 dB.
+     - ``model`` bench (``chain_error_db``), ``model_gain_error`` at every corner
+   * - M2
+     - IIP3 falls with level here, so a quad-side third-order term fitted at a small current
+       reads up to 0.9 dB high, and a compression tuned to the transistors' P1dB takes a
+       parameter from the figure it is compared with.
+     - breaks model_iip3_error
+     - The quad side's K3 and K5 come from one-tone injections at the test's tp current and at
+       two larger levels up to the quad current, and the IIP3 bench refits K3 from a two-tone
+       injection at the test's level. No parameter comes from a whole-mixer run, and the
+       compression point is recorded beside the transistors' as it comes.
+     - ``model_iip3_error`` at tt, ``runs/model_iip3.txt`` at every corner,
+       ``runs/model_level.txt`` beside ``runs/model_level_transistors.txt``
+   * - M3
+     - A common-mode replica with no quad switch puts its drains at the IF level, where the
+       main replica's output conductance gives a current error as large as the quad current.
+     - breaks load_drop
+     - Answered by V14: the load-drop loop senses the core's own IF outputs, and the only
+       replica left is a one-finger switch with its gate at vdd for the reference.
+     - as V14
+   * - M4
+     - Gain is referred to the pin voltage, so a short termination leaves it unchanged and
+       cannot serve as the model's fault.
+     - the fault would pass
+     - The fault is the p-side main coupling capacitor drawn at a tenth of its area. In the
+       AC fit deck (bench/model/ac.inc) run at ff_hot on the patched input network (extracted
+       core) the p-gate transfer falls from 0.862 to
+       0.387, so the p side's signal current falls to 0.49 of the n side's and the gain by
+       about 2.6 dB, from 11.3 dB to near 8.8 dB. The model has a pins-to-gates transfer and
+       a transconductance for each side, so it follows a one-sided fault like this one.
+     - ``[[fault]]`` ``coupling_cap_tenth`` on ``model_gain``
+   * - M5
+     - Two two-tone runs in the model bench at every corner, and a fault rerunning it at every
+       corner, would take CI far past 30 minutes.
+     - eats CI time
+     - The model's gain comes from one tone with reltol 1e-4, IIP3 has its own bench held at
+       tt in CI and run at every corner by ``make records``, and the fault reruns one row at
+       ff_hot.
+     - ``runs/ci.txt``

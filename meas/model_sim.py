@@ -11,7 +11,7 @@ MODEL = Path(__file__).resolve().parents[1] / "model"
 
 PARAMETERS = [
     "DT", "VDD", "TRIM_FIT",
-    "H_G", "G1_P", "G1_N", "A2_P", "A2_N", "A3_P", "A3_N",
+    "H_G_P", "H_G_N", "G1_P", "G1_N", "A2_P", "A2_N", "A3_P", "A3_N",
     "G_SW", "PHI_SW", "K3", "K5", "EPS_P", "EPS_N", "I_Q_P", "I_Q_N",
     "R_IF_P", "R_IF_N", "C_IF",
 ]

@@ -81,6 +81,23 @@ module gunradar_mixer_quad #(
   real x_p = R_IF_P * (I_Q_P * (1.0 + EPS_P) + I_Q_N * (1.0 - EPS_N)) / 2.0;
   real x_n = R_IF_N * (I_Q_P * (1.0 - EPS_P) + I_Q_N * (1.0 + EPS_N)) / 2.0;
 
+  // The K3/K5 polynomial is fitted up to the quad current only, so a signal current past its
+  // turning point is held there, and a side that would reverse is cut off, as a switch does.
+  real turn = 1.0e300;
+  real root;
+
+  initial begin
+    if (K5 != 0.0) begin
+      root = 9.0 * K3 * K3 - 20.0 * K5;
+      if (root >= 0.0 && (-3.0 * K3 - $sqrt(root)) / (10.0 * K5) > 0.0)
+        turn = $sqrt((-3.0 * K3 - $sqrt(root)) / (10.0 * K5));
+      else if (root >= 0.0 && (-3.0 * K3 + $sqrt(root)) / (10.0 * K5) > 0.0)
+        turn = $sqrt((-3.0 * K3 + $sqrt(root)) / (10.0 * K5));
+    end else if (K3 < 0.0)
+      turn = $sqrt(-1.0 / (3.0 * K3));
+  end
+
+  real held_p, held_n;
   real j_p, j_n;
   real swing, m_p, m_n;
   real side_p, side_n;
@@ -90,8 +107,10 @@ module gunradar_mixer_quad #(
   // same reason.
   always begin
     // third- and fifth-order terms
-    j_p = i_p * (1.0 + i_p * i_p * (K3 + K5 * i_p * i_p));
-    j_n = i_n * (1.0 + i_n * i_n * (K3 + K5 * i_n * i_n));
+    held_p = (i_p > turn && turn < 1.0e300) ? turn : (i_p < -turn && turn < 1.0e300) ? -turn : i_p;
+    held_n = (i_n > turn && turn < 1.0e300) ? turn : (i_n < -turn && turn < 1.0e300) ? -turn : i_n;
+    j_p = held_p * (1.0 + held_p * held_p * (K3 + K5 * held_p * held_p));
+    j_n = held_n * (1.0 + held_n * held_n * (K3 + K5 * held_n * held_n));
 
     // switching functions, idle until the LO period is known
     if (lo_known) begin
@@ -104,8 +123,8 @@ module gunradar_mixer_quad #(
     end
 
     // commutation and IF network, showing the present state before advancing it
-    side_p = I_Q_P + j_p;
-    side_n = I_Q_N + j_n;
+    side_p = (I_Q_P + j_p < 0.0) ? 0.0 : I_Q_P + j_p;
+    side_n = (I_Q_N + j_n < 0.0) ? 0.0 : I_Q_N + j_n;
     if_p = VDD - x_p;
     if_n = VDD - x_n;
     x_p = A_P * x_p + (1.0 - A_P) * R_IF_P * (side_p * (1.0 + m_p) + side_n * (1.0 - m_n)) / 2.0;
@@ -126,7 +145,8 @@ module gunradar_mixer #(
   parameter real    DT = 25e-12,
   parameter real    VDD = 1.8,
   parameter integer TRIM_FIT = 4,
-  parameter real    H_G = 0.876,
+  parameter real    H_G_P = 0.876,
+  parameter real    H_G_N = 0.876,
   parameter real    G1_P = 19.6e-3,
   parameter real    G1_N = 19.6e-3,
   parameter real    A2_P = 0.0,
@@ -159,11 +179,11 @@ module gunradar_mixer #(
   real i_p, i_n;
   real network_p, network_n;
 
-  gunradar_mixer_transconductor #(.H_G(H_G), .G1(G1_P), .A2(A2_P), .A3(A3_P)) side_p (
+  gunradar_mixer_transconductor #(.H_G(H_G_P), .G1(G1_P), .A2(A2_P), .A3(A3_P)) side_p (
     .rf(rf_p), .current(i_p)
   );
 
-  gunradar_mixer_transconductor #(.H_G(H_G), .G1(G1_N), .A2(A2_N), .A3(A3_N)) side_n (
+  gunradar_mixer_transconductor #(.H_G(H_G_N), .G1(G1_N), .A2(A2_N), .A3(A3_N)) side_n (
     .rf(rf_n), .current(i_n)
   );
 

@@ -8,7 +8,8 @@ module tb_pins;
   parameter real    DT = 25e-12;
   parameter real    VDD = 1.8;
   parameter integer TRIM_FIT = 4;
-  parameter real    H_G = 0.876;
+  parameter real    H_G_P = 0.876;
+  parameter real    H_G_N = 0.876;
   parameter real    G1_P = 19.6e-3;
   parameter real    G1_N = 19.6e-3;
   parameter real    A2_P = 0.0;
@@ -61,7 +62,7 @@ module tb_pins;
   real        if_p, if_n;
 
   gunradar_mixer #(
-    .DT(DT), .VDD(VDD), .TRIM_FIT(TRIM_FIT), .H_G(H_G),
+    .DT(DT), .VDD(VDD), .TRIM_FIT(TRIM_FIT), .H_G_P(H_G_P), .H_G_N(H_G_N),
     .G1_P(G1_P), .G1_N(G1_N), .A2_P(A2_P), .A2_N(A2_N), .A3_P(A3_P), .A3_N(A3_N),
     .G_SW(G_SW), .PHI_SW(PHI_SW), .K3(K3), .K5(K5), .EPS_P(EPS_P), .EPS_N(EPS_N),
     .I_Q_P(I_Q_P), .I_Q_N(I_Q_N), .R_IF_P(R_IF_P), .R_IF_N(R_IF_N), .C_IF(C_IF)

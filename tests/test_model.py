@@ -17,7 +17,7 @@ H_IN = 0.5
 
 NOMINAL = {
     "DT": 25e-12, "VDD": 1.8, "TRIM_FIT": 4,
-    "H_G": 0.876, "G1_P": 19.6e-3, "G1_N": 19.6e-3,
+    "H_G_P": 0.876, "H_G_N": 0.876, "G1_P": 19.6e-3, "G1_N": 19.6e-3,
     "A2_P": 0.0, "A2_N": 0.0, "A3_P": 0.0, "A3_N": 0.0,
     "G_SW": 0.55, "PHI_SW": 0.0, "K3": 0.0, "K5": 0.0, "EPS_P": 0.0, "EPS_N": 0.0,
     "I_Q_P": 0.78e-3, "I_Q_N": 0.78e-3, "R_IF_P": 640.0, "R_IF_N": 640.0, "C_IF": 2.3e-12,
@@ -25,7 +25,7 @@ NOMINAL = {
 
 # the gain terms moved off nominal, to catch one that only works by coincidence
 OFFSET = {
-    **NOMINAL, "DT": 20e-12, "H_G": 0.8, "G1_P": 25e-3, "G1_N": 25e-3, "G_SW": 0.48,
+    **NOMINAL, "DT": 20e-12, "H_G_P": 0.8, "H_G_N": 0.8, "G1_P": 25e-3, "G1_N": 25e-3, "G_SW": 0.48,
     "PHI_SW": 0.7, "I_Q_P": 1.1e-3, "I_Q_N": 1.1e-3, "R_IF_P": 800.0, "R_IF_N": 800.0,
     "C_IF": 3.1e-12,
 }
@@ -39,7 +39,7 @@ def single_ended(params, frequency):
 
 def side_current(params, pins):
     """Peak signal current of one side for a differential pin amplitude."""
-    return params["G1_P"] * params["H_G"] * pins / 2.0
+    return params["G1_P"] * params["H_G_P"] * pins / 2.0
 
 
 def measure(path, columns, name, frequency, start=START, window=WINDOW):
@@ -66,7 +66,7 @@ def test_gain_matches_closed_form(tmp_path, params):
     wanted = measure(dump, model_sim.PIN_COLUMNS, "vif", 20e6)
     pins = measure(dump, model_sim.PIN_COLUMNS, "vrf", F_LO + 20e6)
 
-    expected = params["H_G"] * params["G1_P"] * params["G_SW"] * single_ended(params, 20e6)
+    expected = params["H_G_P"] * params["G1_P"] * params["G_SW"] * single_ended(params, 20e6)
     assert abs(db(wanted / pins / expected)) < 0.05
 
 
@@ -124,8 +124,8 @@ def second_order_run(tmp_path, params):
 
 
 def second_order_product(params):
-    gate_1 = params["H_G"] * H_IN * EMF_1 / 2.0
-    gate_2 = params["H_G"] * H_IN * EMF_2 / 2.0
+    gate_1 = params["H_G_P"] * H_IN * EMF_1 / 2.0
+    gate_2 = params["H_G_P"] * H_IN * EMF_2 / 2.0
     current = (
         params["EPS_P"] * params["G1_P"] * params["A2_P"]
         - params["EPS_N"] * params["G1_N"] * params["A2_N"]
@@ -177,8 +177,9 @@ def test_quad_side_switching_gain(tmp_path, params):
 
 
 def test_quad_side_compression(tmp_path):
+    # a quad current above the swing keeps the sides from cutting off
     current = 1.0e-3
-    params = {**NOMINAL, "K3": K3, "K5": 2.0e10}
+    params = {**NOMINAL, "K3": K3, "K5": 2.0e10, "I_Q_P": 2.0e-3, "I_Q_N": 2.0e-3}
     dump = model_sim.run_quad(params, tmp_path, F_INJ=F_LO + 20e6, I_INJ=current, T_STOP=STOP)
     ratio = measure(dump, model_sim.QUAD_COLUMNS, "vif", 20e6) / current
 
@@ -266,7 +267,7 @@ def test_unknown_stimulus_fails_the_compile_of_the_quad_bench(tmp_path):
 
 def test_nan_at_the_fitted_trim_code_raises(tmp_path):
     # a gate swing this large overflows the cubic, and inf - inf reaches vif
-    params = {**NOMINAL, "H_G": 1e300, "A3_P": 1.0, "A3_N": 1.0}
+    params = {**NOMINAL, "H_G_P": 1e300, "A3_P": 1.0, "A3_N": 1.0}
     with pytest.raises(SimulationError) as caught:
         model_sim.run_pins(params, tmp_path, F1=F_LO + 20e6, T_STOP=1e-9)
     assert "not finite" in str(caught.value)
@@ -281,3 +282,19 @@ def test_step_off_the_femtosecond_grid_is_refused(tmp_path):
     with pytest.raises(SimulationError) as caught:
         model_sim.run_pins({**NOMINAL, "DT": 25.0004e-12}, tmp_path, T_STOP=1e-9)
     assert "femtoseconds" in str(caught.value)
+
+
+# Past the polynomial's turning point the signal current is held at the turn,
+# and a side whose current would reverse is cut off, so a drive far beyond the
+# quad current gives a bounded IF tone. With K5 = 0 the turn is 1/sqrt(-3 K3).
+def test_quad_side_holds_past_the_turn(tmp_path):
+    params = {**NOMINAL, "K3": -3.0e4, "K5": 0.0}
+    turn = (1.0 / (3.0e4 * 3.0)) ** 0.5
+    tones = []
+    for current in (2.0 * turn, 20.0 * turn):
+        dump = model_sim.run_quad(params, tmp_path, F_INJ=F_LO + 20e6, I_INJ=current, T_STOP=STOP)
+        tones.append(measure(dump, model_sim.QUAD_COLUMNS, "vif", 20e6))
+    peak = turn * (1.0 - 3.0e4 * turn**2) + params["I_Q_P"]
+    bound = 2.0 * params["G_SW"] * 2.0 * single_ended(params, 20e6) * peak
+    assert max(tones) < bound
+    assert abs(db(tones[1] / tones[0])) < 3.0

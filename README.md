@@ -92,6 +92,40 @@ loads, against at least 0.17 V at the locked corners.
 `signoff/pending` lists every row and part that is not met or not built, and the design notes
 explain the trim shortfall and the changes made to close the corners.
 
+## Model
+
+`model/gunradar_mixer.sv` is a real-number SystemVerilog model of the mixer for the sensor
+chip's simulations. It runs in Icarus (`iverilog -g2012`, `vvp`) with real ports (rf_p, rf_n and
+if_p, if_n as voltages, lo_p, lo_n and trim[2:0] as logic) and a time step DT, 25 ps by default,
+at which a 130 ns record takes a fraction of a second and a 100 us record about 25 s. Each side
+has a pins-to-gates transfer and a transconductor i = g1 (v + a2 v^2 + a3 v^3), the quad side
+adds its own third- and fifth-order terms and commutes both sides with a switching function
+locked to the LO edges, and each IF output is a first-order R-C to vdd. A trim code other than
+the fitted one drives the outputs to NaN with an error message.
+
+The command bench `model` (`meas/model_fit.py`, decks in `bench/model/`) fits every parameter
+at its corner from block runs of the four cells, with the core as its extraction:
+
+| Step | Run | Parameters |
+|---|---|---|
+| 1 | AC at 2.45 GHz, LO held, tp and tn held by 1 F | pins-to-gates transfer and short-circuit g1 of each side |
+| 2 | DC sweep of each side's gates about the operating point, tp held | g2/g1 and g3/g1 of each side |
+| 3 | a tone of current sunk from tp and tn at the -25 dBm test's level and two larger levels up to the quad current, LO running | switching gain V_IF / (Z_IF I_tp) and the quad side's third- and fifth-order terms |
+| 4 | a 10 uA, 20 MHz current between if_p and if_n, LO running | IF output R and C, load drop |
+| 5 | the DC runs of step 2 with the loads, the quad pairs and the LO edges, over 30 fixed seeds with the kit's mismatch on | per-side g1 (as a ratio to nominal), g2, g3, load resistance, each pair's switching offset |
+| 6 | the whole mixer, one -25 dBm tone at LO + 20 MHz (comparison only) | none |
+
+Before it compares, the bench runs the fitted quad side and IF network on step 3's stimulus and
+fails if they miss its V_IF / I_tp by more than 0.05 dB. It then runs the model on step 6's
+stimulus and prints the gain error, and it runs each of the 30 drawn parameter sets on a two-tone
+at LO + 20 and 25 MHz, whose second-order product at 5 MHz lies on no third-order product, for
+IIP2 (the lowest of the 30) and the offset spread. The bench draws its own seeds because a row's
+mismatch samples would rerun the whole fit 30 times. A second command bench, `model_iip3`,
+refits the quad side's third-order term from a two-tone injection at the test's level and
+compares the model's IIP3 with the transistors' two-tone. The fitted parameters are written to
+`model_params.txt` in the bench's run folder, and `make records` runs the model for the records
+that CI cannot hold (`runs/model_*.txt`).
+
 ## Layout
 
 `layout/mixer_core.py` draws the core with klayout.db from layers, because the kit's PCells do
@@ -143,8 +177,9 @@ fault needs the model and is pending with it.
 ## Getting started
 
 The project needs the tools of this kind of machine on PATH: ngspice, KLayout (with its
-Python module), Magic, netgen, the SKY130 PDK at `$PDK_ROOT/sky130A`, Python 3 with numpy and
-pytest, and `signoff`, the sign-off command.
+Python module), Magic, netgen, Icarus Verilog 13 (`iverilog`, `vvp`) for the model, the SKY130
+PDK at `$PDK_ROOT/sky130A`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the
+sign-off command.
 
 On a fresh machine, the main job (the two-tone bench at tt) and the tests are:
 
@@ -163,6 +198,8 @@ needs the GDS, because the models configuration simulates the extracted core.
 | `make gds` | the core's GDS, `build/gds/mixer_core.gds`, from `layout/mixer_core.py` |
 | `make signoff` | the whole sign-off, as CI runs it |
 | `make recorded` | the recorded runs in `runs/` (operating point, level, g3, trim, settling, flatness, LO, crossings, LO coupling, CPU time, load drop extracted beside the schematic, both bias loops, the trim bound) |
+| `make records` | the model's long records in `runs/model_*.txt` (level sweep and compression point, IF response down to zero Doppler, speed) from a fit at tt, the transistor one-tone points beside them, and the `model_iip3` bench at the five corners |
+| `make datasheet` | the datasheet's tables and plots from a whole sign-off run (`SIGNOFF_RUN`, `CORE_RUN`) and the records |
 | `make docs` | the three pictures above and the design notes' tables in `doc/generated/`, after `make sim` and `make recorded` (the pictures need matplotlib) |
 
 ## Files
@@ -170,8 +207,9 @@ needs the GDS, because the models configuration simulates the extracted core.
 | Path | Contents |
 |---|---|
 | `netlist/` | input_network, bias, lo_buffer, mixer_core and the top level gunradar_mixer |
-| `bench/` | sign-off benches, the recorded sweeps (`sweep_*.sp`) and the analysis benches of the trim bound (`trim_bound*.sp`), which are no product netlists |
-| `meas/` | two-tone, trim, zero-Doppler and g3 measurement code, run as bench post scripts, and the LO coupling balance of the extracted core |
+| `model/` | the real-number SystemVerilog model and its Icarus testbenches (pins, quad side) |
+| `bench/` | sign-off benches, the model's fit decks (`bench/model/`), the recorded sweeps (`sweep_*.sp`) and the analysis benches of the trim bound (`trim_bound*.sp`), which are no product netlists |
+| `meas/` | two-tone, trim, zero-Doppler, one-tone and g3 measurement code, run as bench post scripts, the LO coupling balance of the extracted core, and the model's fit (`model_fit.py`, `model_iip3.py`), runner (`model_sim.py`) and records (`model_records.py`) |
 | `layout/` | the klayout.db script that draws mixer_core |
 | `tests/` | pytest cases for `meas/`, inputs and the two-tone mutation patches in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the models configuration of the whole mixer, the core's analog configuration, the locked limits and the pending list |
