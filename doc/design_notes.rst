@@ -244,6 +244,28 @@ main device's output conductance. With the extracted core ff_hot then gave 11.35
 14.2 dB (sign-off run of that layout). The wider quad adds capacitance on tp, and the schematic IIP3 at ss_hot
 fell from +2.5 to +1.6 dBm.
 
+Model IIP3 below the transistors'
+---------------------------------
+
+The model_iip3 bench at tt (extracted core) gave the model an IIP3 of +3.58 dBm against
++4.91 dBm for the transistors' two-tone, 1.32 dB low against the project's 1 dB row, while the
+model's gain was within 0.04 dB.
+
+Cause: the blocks do not add up. Normalised as IM3 x F2 / F1^2, which removes the tones' phases
+and the conversion to the IF, two tones of current injected into tp and tn at the test's level
+give -1.21e-3 - 0.35e-3j (the quad side alone), the transconductor with tp and tn held gives
+-0.08e-3 at RF as its DC sweep predicts, and the whole mixer gives -1.01e-3 - 0.03e-3j. The
+whole mixer carries +0.20e-3 + 0.32e-3j that neither block shows alone. The main device's
+current depends on its gate and on tp together, and in the injection the gate is still, so
+the interaction of the two swings is missing from every block run. A model of separate blocks
+with real coefficients cannot hold it.
+
+Fix: none found in three recorded attempts (runs/attempts/model_iip3_attempt*.txt). The bench
+fits the quad side's K3 to the in-phase part of the injection's IM3 ratio, because a real K3
+can carry only that part, which brings the error to about -1.1 dB. The row stays in
+signoff/pending with that figure. The gain, the model's main figure, is not affected, and the
+level record states the model's IIP3 as it comes.
+
 Measures that printed nothing
 -----------------------------
 

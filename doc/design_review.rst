@@ -332,9 +332,14 @@ the others from the schematic.
      - The quad side's K3 and K5 come from one-tone injections at the test's tp current and at
        two larger levels up to the quad current, and the IIP3 bench refits K3 from a two-tone
        injection at the test's level. No parameter comes from a whole-mixer run, and the
-       compression point is recorded beside the transistors' as it comes.
+       compression point is recorded beside the transistors' as it comes (-9.6 dBm for the
+       model, -7.9 dBm for the transistors at tt). The model's IIP3 still reads low, by 1.1 to
+       1.4 dB at tt over three recorded attempts, because the whole mixer carries an
+       interaction of the gate and tp swings that no block run shows (design notes, Model
+       IIP3 below the transistors'). The row is pending.
      - ``model_iip3_error`` at tt, ``runs/model_iip3.txt`` at every corner,
-       ``runs/model_level.txt`` beside ``runs/model_level_transistors.txt``
+       ``runs/model_level.txt`` beside ``runs/model_level_transistors.txt``,
+       ``runs/attempts/model_iip3_attempt*.txt``
    * - M3
      - A common-mode replica with no quad switch puts its drains at the IF level, where the
        main replica's output conductance gives a current error as large as the quad current.
@@ -346,12 +351,12 @@ the others from the schematic.
      - Gain is referred to the pin voltage, so a short termination leaves it unchanged and
        cannot serve as the model's fault.
      - the fault would pass
-     - The fault is the p-side main coupling capacitor drawn at a tenth of its area. In the
-       AC fit deck (bench/model/ac.inc) run at ff_hot on the patched input network (extracted
-       core) the p-gate transfer falls from 0.862 to
-       0.387, so the p side's signal current falls to 0.49 of the n side's and the gain by
-       about 2.6 dB, from 11.3 dB to near 8.8 dB. The model has a pins-to-gates transfer and
-       a transconductance for each side, so it follows a one-sided fault like this one.
+     - The fault is the p-side main coupling capacitor drawn at a tenth of its area. At ff_hot
+       (extracted core) the p-gate transfer falls from 0.862 to 0.387, and the hand estimate
+       was a 2.6 dB loss. In the fault check of ``signoff run --only faults`` the model's gain
+       at ff_hot came out 8.40 dB against 8.40 dB for the transistors (11.43 dB clean), so
+       model_gain fails. The model has a pins-to-gates transfer and a transconductance for
+       each side, so it follows a one-sided fault like this one.
      - ``[[fault]]`` ``coupling_cap_tenth`` on ``model_gain``
    * - M5
      - Two two-tone runs in the model bench at every corner, and a fault rerunning it at every

@@ -1,5 +1,6 @@
 """IIP3 of the fitted model against the transistors' two-tone, at one corner."""
 
+import math
 import sys
 
 import numpy as np
@@ -26,18 +27,24 @@ def polynomial_tones(level, k3):
     return spectrum[2], spectrum[3], spectrum[1]
 
 
-def third_order(level, wanted, upper, product):
-    """K3 and the small-signal switching factor that give the injection's IM3 and wanted tone."""
+def third_order(level, wanted, upper, product, in_phase=True):
+    """K3 and the shaped wanted tone that give the injection's IM3 product.
+
+    The model's K3 is real, so it can carry only the in-phase part of the quad side's IM3 ratio
+    (the part along the compression of the wanted tone). With in_phase=False it is fitted to
+    the ratio's magnitude instead, for comparison.
+    """
     measured = product * upper / wanted**2
     probe = -1e4
     one, two, three = polynomial_tones(level, probe)
-    reference = three * two / one**2
-    # the ratio is linear in K3 while the IM3 product is well below the tones
-    k3 = probe * (measured / reference).real
+    reference = (three * two / one**2).real
+    k3 = probe * measured.real / reference
+    if not in_phase:
+        k3 *= abs(measured) / abs(measured.real)
     for _ in range(20):
         one, two, three = polynomial_tones(level, k3)
-        ratio = abs(three / one)
-        target = abs(product / wanted)
+        ratio = (three * two / one**2).real
+        target = measured.real if in_phase else math.copysign(abs(measured), measured.real)
         k3 *= target / ratio
     return k3, abs(one)
 
@@ -73,6 +80,7 @@ def main(argv=None):
         product = waveform.tone(wave, "vif", 2 * F_ONE - F_TWO - fit.F_LO, fit.START, WINDOW)
         k3, shaped = third_order(level, wanted, upper, product)
         switching = abs(wanted) / (abs(impedance) * shaped)
+        k3_magnitude, shaped_magnitude = third_order(level, wanted, upper, product, in_phase=False)
 
         # the transistors' two-tone, as the iip3 row measures it
         text = (fit.ROOT / "bench/twotone.sp").read_text()
@@ -94,6 +102,14 @@ def main(argv=None):
         dump = model_sim.run_pins(params, folder / "model", F1=F_ONE, A1=fit.A_TONE, F2=F_TWO,
                                   A2=fit.A_TONE, H_IN=ac["h_in"], T_STOP=fit.START + WINDOW, T_WRITE=0.0)
         model = twotone.measure(dump, fit.F_LO, F_ONE, F_TWO, fit.START, WINDOW)
+        (folder / "model_params.txt").write_text("".join(
+            f"{name} = {float(value)!r}\n" for name, value in {**params, "H_IN": ac["h_in"]}.items()))
+
+        # the same with K3 fitted to the IM3 ratio's magnitude, for comparison only
+        params.update({"G_SW": abs(wanted) / (abs(impedance) * shaped_magnitude), "K3": k3_magnitude})
+        dump = model_sim.run_pins(params, folder / "model_magnitude", F1=F_ONE, A1=fit.A_TONE, F2=F_TWO,
+                                  A2=fit.A_TONE, H_IN=ac["h_in"], T_STOP=fit.START + WINDOW, T_WRITE=0.0)
+        magnitude = twotone.measure(dump, fit.F_LO, F_ONE, F_TWO, fit.START, WINDOW)
     except MeasurementError as error:
         return waveform.fail("model_iip3", error)
 
@@ -103,6 +119,7 @@ def main(argv=None):
     print(f"gain_model_db = {model.gain_db:.4f}")
     print(f"gain_transistor_db = {transistors.gain_db:.4f}")
     print(f"quad_k3 = {k3:.6g}")
+    print(f"iip3_error_magnitude_fit_db = {magnitude.iip3_dbm - transistors.iip3_dbm:.4f}")
     return 0
 
 

@@ -191,7 +191,7 @@ def main(argv=None):
             model_seconds, transistor_seconds = speed(params, work, h_in, deck)
             write_table(args.out, command,
                         [source, f"wall seconds of one 130 ns record, one tone at LO + 20 MHz: the model "
-                         f"in Icarus, and ngspice on {deck} (the model bench's whole-mixer run)"],
+                         f"compiled and run in Icarus, and ngspice on {deck} (the model bench's whole-mixer run)"],
                         (), [], {"model_s": model_seconds, "transistor_s": transistor_seconds,
                                  "ratio": transistor_seconds / model_seconds})
     except MeasurementError as error:

@@ -143,3 +143,11 @@ def test_transistor_points_from_simulate_output(tmp_path):
                     "one_tone tt p_tone_dbm=-10.0: gain_db=13.6, fund_dbv=-3.8\n")
     with pytest.raises(MeasurementError):
         model_records.transistor_points(path)
+
+
+def test_third_order_takes_the_in_phase_part():
+    wanted, upper, product = model_iip3.polynomial_tones(2e-4, -3e4)
+    turned = product * (1 + 0.3j)
+    assert model_iip3.third_order(2e-4, wanted, upper, turned)[0] == pytest.approx(-3e4, rel=1e-6)
+    magnitude = model_iip3.third_order(2e-4, wanted, upper, turned, in_phase=False)[0]
+    assert magnitude == pytest.approx(-3e4 * abs(1 + 0.3j), rel=2e-3)

@@ -31,7 +31,8 @@ shown was run at all five locked corners (the two-tone rows in the clean run of
 `signoff run signoff/gunradar_mixer.toml --only faults` on a fresh clone). The whole sign-off run
 over every row and corner is CI's, and its verdict is the one that counts. Three figures were
 not run on this design outside CI (the extracted trim effect, the offset sigma over 30 samples
-and the noise estimate), and their cells say so. Nothing here comes from a model yet.
+and the noise estimate), and their cells say so. The model rows are figures of the model fitted
+by the `model` and `model_iip3` benches from block runs with the extracted core.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -43,9 +44,11 @@ and the noise estimate), and their cells say so. Nothing here comes from a model
 | IF offset sigma, 30 samples | at most 20 mV | in CI | tt only | |
 | Total power | at most 17 mW | 12.8 mW | tt only | met |
 | Zero-Doppler conversion gain (function) | at least 10 dB | 14.4 dB | 11.4 dB (ff_hot) | met |
-| Model gain error | within 0.5 dB | | | no model yet, pending |
+| Model gain error (model less transistors) | within 0.5 dB | -0.04 dB | +0.08 dB (ff_hot) | met |
 | DSB noise figure, estimate (stretch) | at most 14 dB | in CI | | |
-| IIP2 of the model (stretch) | at least +40 dBm | | | no model yet |
+| IIP2 of the model, lowest of 30 mismatch draws (stretch) | at least +40 dBm | +45.8 dBm | +42.5 dBm (ff_cold) | met |
+| Model conversion gain (project row) | at least 10 dB | 14.3 dB | 11.4 dB (ff_hot, the row's corner) | met |
+| Model IIP3 error at tt (project row) | within 1 dB | -1.09 dB | tt only | unmet after three recorded attempts, pending |
 | Load drop (project row) | at most 0.6 V | 0.517 V | 0.534 V (ss_cold) | met |
 | Load drop, 30 mismatch samples at each corner (project row) | at most 0.6 V | 0.571 V | 0.592 V (ss_cold, sample 22) | met |
 | Main bias loop peaking (project row) | at most 1 dB | 0 dB | 0 dB | met |
@@ -165,14 +168,16 @@ with the core simulated from its extraction, and `signoff/mixer_core.toml` (kind
 the drawn core to DRC, LVS and its flatness row. Besides the specification's rows, the project
 adds rows for the load drop (at every corner, and over 30 mismatch samples at each corner), the
 peaking of both bias loops, the load-drop loop's phase and gain margins, the power-up settling time, the nominal IF offset, and the quad
-gates' excursion past the rails and the largest voltage across a quad switch's gate oxide.
+gates' excursion past the rails and the largest voltage across a quad switch's gate oxide, and
+for the model's gain at ff_hot and its IIP3 against the transistors' at tt.
 
 The mixer has no clocked or synthesised logic. The trim is three static pins, decoded by
 transistors inside the bias block and judged by the trim and two-tone benches, so no logic
-bench, logic flow or logic fault applies. The planted faults are one in a circuit (the main
-gate bias taken from the aux bias, caught by the zero-Doppler row at tt) and one in the layout
-(the n-side quad pair drawn with the p-side pair's drains, caught by LVS). The second circuit
-fault needs the model and is pending with it.
+bench, logic flow or logic fault applies. The planted faults are two in circuits (the main
+gate bias taken from the aux bias, caught by the zero-Doppler row at tt, and the p-side main
+coupling capacitor drawn at a tenth of its area, caught through the model's gain at ff_hot by
+the model_gain row) and one in the layout (the n-side quad pair drawn with the p-side pair's
+drains, caught by LVS).
 
 ## Getting started
 
