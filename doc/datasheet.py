@@ -589,6 +589,10 @@ class Datasheet:
                     row.append(NOT_RECORDED)
                     continue
                 mine = [value.value for value in self.values if value.row == name and value.corner == corner]
+                limited = self.config.row(name)
+                if not mine and limited and limited.corners and corner not in limited.corners:
+                    row.append("not a corner of the row")
+                    continue
                 row.append(", ".join(number(figure) for figure in mine) or NOT_RECORDED)
             run = next((run for run in agreement.runs if run.corner == corner), None) if agreement else None
             for name in ("iip3_error_db", "iip3_model_dbm", "iip3_transistor_dbm"):
@@ -748,6 +752,9 @@ class Datasheet:
             axis.plot(level[order], fundamental[order], "-", color="C0", label="model, 20 MHz fundamental")
         if im3 is not None:
             axis.plot(level[order], im3[order], "-", color="C3", label="model, 10 MHz IM3")
+        single = model.column("fund_one_tone_dbv")
+        if single is not None:
+            axis.plot(level[order], single[order], "--", color="C2", lw=1.0, label="model, one tone")
         iip3 = model.figures.get("iip3_dbm")
         if iip3 is not None and fundamental is not None:
             low = order[0]
@@ -762,7 +769,8 @@ class Datasheet:
         if transistors is not None and transistors.column("p_in_dbm") is not None:
             kind = record_label(transistors)
             points = transistors.column("p_in_dbm")
-            for name, style, color, label in (("fund_dbv", "o", "C0", "fundamental"), ("im3_dbv", "^", "C3", "IM3")):
+            for name, style, color, label in (("fund_dbv", "o", "C0", "fundamental"), ("im3_dbv", "^", "C3", "IM3"),
+                                              ("fund_one_tone_dbv", "s", "C2", "one tone")):
                 column = transistors.column(name)
                 if column is not None:
                     axis.plot(points, column, style, color=color, mfc="none", label=f"{kind}, {label}")
@@ -774,6 +782,7 @@ class Datasheet:
         axis.set_xlabel("input level per tone, available power (dBm)", fontsize=8)
         axis.set_ylabel("IF output amplitude (dBV peak)", fontsize=8)
         axis.legend(fontsize=6, loc="lower right")
+        axis.set_ylim(-130, 20)
         axis.grid(alpha=0.3)
         self.save(figure, out)
 

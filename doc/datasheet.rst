@@ -193,15 +193,20 @@ a transimpedance from the transconductor drains, so only its relative points are
 Linearity and trim
 ------------------
 
-The level sweep runs the same two-tone at tt from small signal into compression. The model's
-lines are drawn with the slope-1 and slope-3 asymptotes that meet at its IIP3, and the
-transistor points come from a few runs of the same bench on the transistors.
+The level sweep runs the model at tt from small signal into compression, with the two-tone
+of the iip3 row and with one tone at LO + 20 MHz. The model's lines are drawn with the slope-1
+and slope-3 asymptotes that meet at its IIP3. The transistor points are one-tone runs of the
+whole mixer with the extracted core, from which the transistors' compression point is read.
+The model compresses at a lower input level than the transistors, and its IIP3 reads low at
+tt and ff_cold (the model table below and runs/model_iip3.txt). We state both as they came,
+because no model parameter is taken from a whole-mixer run.
 
 .. figure:: datasheet_level.png
    :width: 600
 
    IF fundamental and IM3 amplitudes against input level per tone, tt. Model lines from
-   runs/model_level.txt, transistor points from runs/model_level_transistors.txt.
+   runs/model_level.txt, one-tone transistor points (extracted core) from
+   runs/model_level_transistors.txt.
 
 .. include:: generated/datasheet_model_figures.rst
 

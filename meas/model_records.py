@@ -55,7 +55,8 @@ def level_sweep(params, folder, h_in):
         dump = model_sim.run_pins(params, folder, F1=F_ONE, A1=emf(p_dbm), A2=0.0,
                                   H_IN=h_in, T_STOP=START + WINDOW, T_WRITE=0.0)
         gain = model_fit.tone_gain(dump, F_ONE)
-        rows.append((p_dbm, gain, waveform.db20(fund), waveform.db20(product)))
+        single = waveform.tone_amplitude(waveform.load(dump, ("vif",)), "vif", F_ONE - F_LO, START, WINDOW)
+        rows.append((p_dbm, gain, waveform.db20(fund), waveform.db20(product), waveform.db20(single)))
     return rows
 
 
@@ -155,7 +156,7 @@ def main(argv=None):
         write_table(args.out, command,
                     ["transistors, extracted core, tt; one tone at LO + 20 MHz; IF amplitude in dBV peak",
                      "p1db_dbm: gain 1 dB below its value at the lowest level"],
-                    ("p_in_dbm", "gain_one_tone_db", "fund_dbv"), rows, {"p1db_dbm": p1db})
+                    ("p_in_dbm", "gain_one_tone_db", "fund_one_tone_dbv"), rows, {"p1db_dbm": p1db})
         return 0
     if not (args.fit and args.work):
         parser.error("--fit and --work are needed for the model records")
@@ -176,7 +177,7 @@ def main(argv=None):
                         [source, "model; two tones at LO + 20 and 30 MHz and one tone at LO + 20 MHz, "
                          "levels per tone in dBm available from 100 ohm; IF amplitudes in dBV peak",
                          "p1db_dbm: one-tone gain 1 dB below its value at -40 dBm; iip3_dbm at -25 dBm"],
-                        ("p_in_dbm", "gain_one_tone_db", "fund_dbv", "im3_dbv"), rows,
+                        ("p_in_dbm", "gain_one_tone_db", "fund_dbv", "im3_dbv", "fund_one_tone_dbv"), rows,
                         {"iip3_dbm": iip3, "p1db_dbm": p1db})
             if p1db is None:
                 print("model_records: gain never fell by 1 dB over the sweep", file=sys.stderr)

@@ -22,30 +22,26 @@ are plain ngspice decks that include the top level `netlist/gunradar_mixer.spice
 
 ## Results
 
-The figures below are from runs of `signoff sim signoff/gunradar_mixer.toml BENCH --corner ...`
-of this design and from the records in `runs/`, with the trim at code 4. The core
-(`mixer_core`) is drawn and simulated from its C-only extraction, while the input network, bias
-and LO buffer are schematic. signoff's own table calls every such figure "on the schematic"
-because three blocks are, but each run's deck holds the core as extracted by Magic. Every row
-shown was run at all five locked corners (the two-tone rows in the clean run of
-`signoff run signoff/gunradar_mixer.toml --only faults` on a fresh clone). The whole sign-off run
-over every row and corner is CI's, and its verdict is the one that counts. Three figures were
-not run on this design outside CI (the extracted trim effect, the offset sigma over 30 samples
-and the noise estimate), and their cells say so. The model rows are figures of the model fitted
-by the `model` and `model_iip3` benches from block runs with the extracted core.
+The figures below are from the whole sign-off run of CI on a clean clone (`runs/ci.txt`), with
+the trim at code 4, and the datasheet (`doc/datasheet.rst`) holds the same run's tables. The
+core (`mixer_core`) is drawn and simulated from its C-only extraction, while the input network,
+bias and LO buffer are schematic. signoff's own table calls every such figure "on the
+schematic" because three blocks are, but each run's deck holds the core as extracted by Magic.
+The model rows are figures of the model fitted by the `model` and `model_iip3` benches from
+block runs with the extracted core.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | Conversion gain at 20 MHz IF | at least 10 dB | 14.3 dB | 11.3 dB (ff_hot) | met |
 | IIP3 | at least -4 dBm | +4.9 dBm | +1.5 dBm (ss_hot) | met |
-| IIP3 over trim code 0 | at least 5 dB | -0.12 dB on the schematic (`runs/trim_sweep.txt`); extracted in CI | tt only | unmet, out of reach, pending |
+| IIP3 over trim code 0 | at least 5 dB | -0.02 dB | tt only | unmet, out of reach, pending |
 | IF flatness, 30 MHz against 1 MHz | within 3 dB | -0.72 dB | -0.74 dB (ss_hot) | met |
-| Core IF flatness (signoff/mixer_core.toml) | within 3 dB | in CI | | |
-| IF offset sigma, 30 samples | at most 20 mV | in CI | tt only | |
+| Core IF flatness (signoff/mixer_core.toml) | within 3 dB | -0.72 dB | -0.74 dB (ss_hot) | met |
+| IF offset sigma, 30 samples | at most 20 mV | 3.44 mV | tt only | met |
 | Total power | at most 17 mW | 12.8 mW | tt only | met |
 | Zero-Doppler conversion gain (function) | at least 10 dB | 14.4 dB | 11.4 dB (ff_hot) | met |
 | Model gain error (model less transistors) | within 0.5 dB | -0.04 dB | +0.08 dB (ff_hot) | met |
-| DSB noise figure, estimate (stretch) | at most 14 dB | in CI | | |
+| DSB noise figure, estimate (stretch) | at most 14 dB | 12.8 dB | 14.6 dB (ff_hot) | missed at ff_hot (stretch) |
 | IIP2 of the model, lowest of 30 mismatch draws (stretch) | at least +40 dBm | +45.8 dBm | +42.5 dBm (ff_cold) | met |
 | Model conversion gain (project row) | at least 10 dB | 14.3 dB | 11.4 dB (ff_hot, the row's corner) | met |
 | Model IIP3 error at tt (project row) | within 1 dB | -1.09 dB | tt only | unmet after three recorded attempts, pending |
