@@ -315,7 +315,8 @@ Sources
 
 The generated tables in ``doc/generated/datasheet_*.rst`` and the plots ``doc/datasheet_*.png``
 are written by doc/datasheet.py from the values of a whole sign-off run and the records in
-runs/. ``make datasheet`` reads build/signoff/gunradar_mixer/spec and
+runs/. The committed ones come from the sign-off run of CI on a clean clone at commit 1a0618b
+(runs/ci.txt), copied into build/signoff. ``make datasheet`` reads build/signoff/gunradar_mixer/spec and
 build/signoff/mixer_core/spec, and other runs can be given as ``make datasheet
 SIGNOFF_RUN=... CORE_RUN=...``. An input that is missing reads "not recorded yet" where it is
 needed. The generator stops with an error when the sign-off values are missing or cannot be
