@@ -21,8 +21,11 @@ class FitError(MeasurementError):
     pass
 
 
-def compose(title, header, cells, lo, fragment, params=None):
-    """Deck text: corner header, cells, top level, the instance, the LO, then one fragment."""
+def compose(title, header, cells, lo, fragment, params=None, vectors=None):
+    """Deck text: corner header, cells, top level, the instance, the LO, then one fragment.
+
+    params become .param lines for the netlist, vectors .csparam lines for the control block.
+    """
     lines = [f"gunradar mixer model fit: {title}",
              f".include {header}",
              f".include {cells}",
@@ -32,6 +35,8 @@ def compose(title, header, cells, lo, fragment, params=None):
              f".include {ROOT / 'bench' / lo}"]
     for name, value in (params or {}).items():
         lines.append(f".param {name} = {value!r}")
+    for name, value in (vectors or {}).items():
+        lines.append(f".csparam {name} = {value!r}")
     lines += [f".include {ROOT / 'bench/model' / fragment}", ".end", ""]
     return "\n".join(lines)
 
@@ -48,7 +53,7 @@ def run_deck(folder, name, text):
     if result.returncode != 0:
         raise FitError(deck, f"ngspice exited with status {result.returncode}")
     for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "Error" in line:
+        if re.search(r"\b(Error|ERROR)\b", line):
             raise FitError(deck, f"ngspice reported: {line.strip()}")
     figures = {}
     for line in result.stdout.splitlines():
@@ -169,9 +174,8 @@ def tone_gain(path, f_rf):
     return waveform.db20(wanted / pins)
 
 
-def nominal_parameters(ac, block, curve, network, gains, levels, vdd):
+def nominal_parameters(ac, block, curve, network, vdd, switching, k3, k5):
     impedance, resistance, capacitance, if_levels = network
-    g0, k3, k5 = compression(levels, gains)
     drop = vdd - 0.5 * (if_levels[0] + if_levels[1])
     offsets = pair_offsets(block)
     return {
@@ -180,7 +184,7 @@ def nominal_parameters(ac, block, curve, network, gains, levels, vdd):
         "G1_P": ac["g1_p"], "G1_N": ac["g1_n"],
         "A2_P": curve["p"][1], "A2_N": curve["n"][1],
         "A3_P": curve["p"][2], "A3_N": curve["n"][2],
-        "G_SW": g0, "PHI_SW": 0.0,
+        "G_SW": switching, "PHI_SW": 0.0,
         "K3": k3, "K5": k5,
         "EPS_P": offsets["p"], "EPS_N": offsets["n"],
         "I_Q_P": drop / resistance, "I_Q_N": drop / resistance,
@@ -275,18 +279,16 @@ def main(argv=None):
         test_level = 0.5 * (ac["g1_p"] * ac["h_g_p"] + ac["g1_n"] * ac["h_g_n"]) * pins
         quad = (vdd - 0.5 * sum(network[3])) / (0.5 * (block["r_p"] + block["r_n"]))
         levels = (test_level, 0.5 * (test_level + quad), quad)
-        text = deck("inject", "lo.inc", "inject.inc").replace(
-            f".include {ROOT / 'bench/model/inject.inc'}",
-            "".join(f".csparam inject_{name} = {level!r}\n" for name, level in zip(("one", "two", "three"), levels))
-            + f".include {ROOT / 'bench/model/inject.inc'}")
-        inject_folder, _ = run_deck(folder, "inject", text)
+        vectors = {f"inject_{name}": level for name, level in zip(("one", "two", "three"), levels)}
+        inject_folder, _ = run_deck(folder, "inject", compose("inject", header, cells, "lo.inc", "inject.inc",
+                                                              vectors=vectors))
         gains = switching_gains(inject_folder, levels, network[0])
 
         # the whole mixer, for comparison only
         mixer_folder, _ = run_deck(folder, "mixer", deck("mixer", "lo.inc", "mixer.inc"))
         transistor_gain = tone_gain(mixer_folder / "mixer.dat", F_LO + F_IF)
 
-        params = nominal_parameters(ac, block, curve, network, gains, levels, vdd)
+        params = nominal_parameters(ac, block, curve, network, vdd, *compression(levels, gains))
 
         # switching phase from the chain run at zero phase, then the chain check
         model_folder = folder / "model"

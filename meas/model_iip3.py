@@ -96,9 +96,7 @@ def main(argv=None):
                                       fit.START, WINDOW)
 
         # the model on the same stimulus
-        params = fit.nominal_parameters(ac, block, curve, network, [switching] * 3,
-                                        [level, 2 * level, 3 * level], vdd)
-        params.update({"G_SW": switching, "K3": k3, "K5": 0.0})
+        params = fit.nominal_parameters(ac, block, curve, network, vdd, switching, k3, 0.0)
         dump = model_sim.run_pins(params, folder / "model", F1=F_ONE, A1=fit.A_TONE, F2=F_TWO,
                                   A2=fit.A_TONE, H_IN=ac["h_in"], T_STOP=fit.START + WINDOW, T_WRITE=0.0)
         model = twotone.measure(dump, fit.F_LO, F_ONE, F_TWO, fit.START, WINDOW)
