@@ -266,6 +266,33 @@ can carry only that part, which brings the error to about -1.1 dB. The row stays
 signoff/pending with that figure. The gain, the model's main figure, is not affected, and the
 level record states the model's IIP3 as it comes.
 
+Model level sweep ran away past the quad current
+------------------------------------------------
+
+The first level record of the model at tt (runs/model_level.txt, the fit of the model bench)
+gave a wanted tone of +18.7 dBV at -5 dBm per tone, and a fundamental that fell between -12.5
+and -10 dBm and then rose again.
+
+Cause: the quad side's j = i + K3 i^3 + K5 i^5 is fitted from injections up to the quad current
+(K3 -3.3e4, K5 -1.8e10 at tt). Past its turning point near 1.7 mA the polynomial turns over and
+then diverges, and nothing stopped a side's current from going negative.
+
+Fix: the model holds the signal current at the polynomial's turning point, and a side whose
+total current would reverse carries none, as a switch that turns off does. The sweep now
+compresses smoothly (model P1dB -9.6 dBm against -7.9 dBm for the transistors' one-tone points,
+runs/model_level_transistors.txt), and tests/test_model.py checks that a drive far past the
+turn gives a bounded IF tone.
+
+Fit decks that lost their numbers
+---------------------------------
+
+The first block deck of the model fit stopped on its own variables: ``let`` does not take
+``10u``, a vector made after one ``op`` is gone after the next, because each analysis makes a
+new plot, and ``inject_$name.dat`` wrote a file named ``inject_``. The decks now keep operating
+points in ``set`` variables, write numbers as ``10e-6``, and use ``{$name}`` in file names. The
+first parameter file also held ``np.float64(...)`` text, which the records could not read. The
+fit now writes plain floats, and the records reader fails on any line it cannot parse.
+
 Measures that printed nothing
 -----------------------------
 

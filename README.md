@@ -43,7 +43,7 @@ block runs with the extracted core.
 | Model gain error (model less transistors) | within 0.5 dB | -0.04 dB | +0.08 dB (ff_hot) | met |
 | DSB noise figure, estimate (stretch) | at most 14 dB | 12.8 dB | 14.6 dB (ff_hot) | missed at ff_hot (stretch) |
 | IIP2 of the model, lowest of 30 mismatch draws (stretch) | at least +40 dBm | +45.8 dBm | +42.5 dBm (ff_cold) | met |
-| Model conversion gain (project row) | at least 10 dB | 14.3 dB | 11.4 dB (ff_hot, the row's corner) | met |
+| Model conversion gain (project row) | at least 10 dB | ff_hot only | 11.4 dB (ff_hot) | met |
 | Model IIP3 error at tt (project row) | within 1 dB | -1.09 dB | tt only | unmet after three recorded attempts, pending |
 | Load drop (project row) | at most 0.6 V | 0.517 V | 0.534 V (ss_cold) | met |
 | Load drop, 30 mismatch samples at each corner (project row) | at most 0.6 V | 0.571 V | 0.592 V (ss_cold, sample 22) | met |
