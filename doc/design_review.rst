@@ -364,7 +364,7 @@ the others from the schematic.
      - eats CI time
      - The model's gain comes from one tone with reltol 1e-4, IIP3 has its own bench held at
        tt in CI and run at every corner by ``make records``, and the fault reruns one row at
-       ff_hot. The two-tone injection runs at reltol 1e-4. CI still took 58 minutes on 8 cores
+       ff_hot. The two-tone injection runs at reltol 1e-4. CI still took 54 to 58 minutes on 8 cores
        (1703 s before the model), because the model bench costs about 15 CPU-minutes a corner
        and the model_iip3 bench's own two-tone at reltol 1e-5 ends the spec stage. The
        specification's 30-minute aim is not met.
