@@ -19,7 +19,7 @@ import tables
 
 ROOT = Path(__file__).resolve().parents[1]
 NOT_RECORDED = "not recorded yet"
-MODEL_BENCHES = ("model", "model_iip3")
+MODEL_BENCHES = ("model", "model_gain", "model_iip3")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 STATISTICS = {
     "mean": lambda numbers: [statistics.fmean(numbers)],
@@ -786,6 +786,23 @@ class Datasheet:
         axis.grid(alpha=0.3)
         self.save(figure, out)
 
+    def model_gains(self):
+        """The model's gain at each corner as the model bench printed it in the sign-off run, and
+        the corners where its log holds none."""
+        gains, missing = {}, []
+        for corner in self.corners:
+            path = Path(self.arguments.signoff_run) / "model" / corner / "command.log"
+            found = re.findall(r"^gain_db = (\S+)$", path.read_text(), re.M) if path.is_file() else []
+            try:
+                value = float(found[0]) if len(found) == 1 else math.nan
+            except ValueError:
+                value = math.nan
+            if math.isfinite(value):
+                gains[corner] = value
+            else:
+                missing.append(corner)
+        return gains, missing
+
     def corners_plot(self, out):
         title = f"Gain and IIP3 at the corners, sign-off run of {self.config.name}"
         if self.values is None:
@@ -795,8 +812,9 @@ class Datasheet:
         figure.suptitle(title, fontsize=8)
         positions = {corner: index for index, corner in enumerate(self.corners)}
         model_iip3, _ = self.record("model_iip3")
-        for axis, name, model_name, label in ((axes[0], "conversion_gain", "model_gain", "conversion gain (dB)"),
-                                              (axes[1], "iip3", None, "IIP3 (dBm)")):
+        model_gains, gains_missing = self.model_gains()
+        for axis, name, label in ((axes[0], "conversion_gain", "conversion gain (dB)"),
+                                  (axes[1], "iip3", "IIP3 (dBm)")):
             row = self.config.row(name)
             mine = [value for value in self.values if value.row == name]
             if mine:
@@ -804,10 +822,14 @@ class Datasheet:
                 axis.plot([positions[value.corner] for value in mine], [value.value for value in mine], "o", label=kind)
             else:
                 axis.text(0.05, 0.5, f"{name} {NOT_RECORDED}", transform=axis.transAxes, fontsize=7)
-            model = [value for value in self.values if value.row == model_name] if model_name else []
-            if model:
-                axis.plot([positions[value.corner] for value in model], [value.value for value in model], "x", label="model")
-            elif name == "iip3" and model_iip3 is not None:
+            if name == "conversion_gain":
+                if model_gains:
+                    axis.plot([positions[corner] for corner in model_gains], list(model_gains.values()), "x",
+                              label="model (model bench)")
+                if gains_missing:
+                    axis.text(0.05, 0.05, f"model gain {NOT_RECORDED}: {', '.join(gains_missing)}",
+                              transform=axis.transAxes, fontsize=6)
+            elif model_iip3 is not None:
                 runs = [run for run in model_iip3.runs if run.corner in positions and "iip3_model_dbm" in run.values]
                 axis.plot([positions[run.corner] for run in runs], [run.values["iip3_model_dbm"] for run in runs], "x",
                           label="model (runs/model_iip3.txt)")

@@ -96,7 +96,8 @@ def main(argv=None):
                                       fit.START, WINDOW)
 
         # the model on the same stimulus
-        params = fit.nominal_parameters(ac, block, curve, network, vdd, switching, k3, 0.0)
+        v_fit = fit.gate_range(block_folder / "transconductor.dat")
+        params = fit.nominal_parameters(ac, block, curve, network, vdd, switching, k3, 0.0, v_fit)
         dump = model_sim.run_pins(params, folder / "model", F1=F_ONE, A1=fit.A_TONE, F2=F_TWO,
                                   A2=fit.A_TONE, H_IN=ac["h_in"], T_STOP=fit.START + WINDOW, T_WRITE=0.0)
         model = twotone.measure(dump, fit.F_LO, F_ONE, F_TWO, fit.START, WINDOW)

@@ -19,6 +19,7 @@ F_TWO = F_LO + 30e6
 START = model_fit.START
 WINDOW = model_fit.WINDOW_MIXER
 LEVELS = np.arange(-40.0, -4.9, 2.5)
+P1DB_STEP = 0.25
 RESPONSE = (10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6, 20e6, 30e6)
 PARAMETER = re.compile(r"^(\w+) = (\S+)$")
 
@@ -68,6 +69,24 @@ def compression_point(levels, gains):
             fraction = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
             return levels[index - 1] + fraction * (levels[index] - levels[index - 1])
     return None
+
+
+def compression_search(gain_at, start, stop, step=P1DB_STEP):
+    """compression_point on a grid of step from start to stop, run until the gain has fallen 1 dB."""
+    count = int(round((stop - start) / step)) + 1
+    levels, gains = [], []
+    for level in start + step * np.arange(count):
+        levels.append(float(level))
+        gains.append(gain_at(float(level)))
+        if gains[-1] <= gains[0] - 1.0:
+            break
+    return compression_point(levels, gains)
+
+
+def one_tone_gain(params, folder, h_in, p_dbm):
+    dump = model_sim.run_pins(params, folder, F1=F_ONE, A1=emf(p_dbm), A2=0.0, H_IN=h_in,
+                              T_STOP=START + WINDOW, T_WRITE=0.0)
+    return model_fit.tone_gain(dump, F_ONE)
 
 
 def response(params, folder, h_in):
@@ -169,14 +188,16 @@ def main(argv=None):
         work = Path(args.work)
         if args.record == "level":
             rows = level_sweep(params, work, h_in)
-            p1db = compression_point([row[0] for row in rows], [row[1] for row in rows])
+            p1db = compression_search(lambda level: one_tone_gain(params, work, h_in, level),
+                                      LEVELS[0], LEVELS[-1])
             dump = model_sim.run_pins(params, work, F1=F_ONE, A1=emf(-25.0), F2=F_TWO, A2=emf(-25.0),
                                       H_IN=h_in, T_STOP=START + WINDOW, T_WRITE=0.0)
             iip3 = twotone.measure(dump, F_LO, F_ONE, F_TWO, START, WINDOW).iip3_dbm
             write_table(args.out, command,
                         [source, "model; two tones at LO + 20 and 30 MHz and one tone at LO + 20 MHz, "
                          "levels per tone in dBm available from 100 ohm; IF amplitudes in dBV peak",
-                         "p1db_dbm: one-tone gain 1 dB below its value at -40 dBm; iip3_dbm at -25 dBm"],
+                         f"p1db_dbm: one-tone gain 1 dB below its value at -40 dBm, from one-tone runs "
+                         f"{P1DB_STEP} dB apart; iip3_dbm at -25 dBm"],
                         ("p_in_dbm", "gain_one_tone_db", "fund_dbv", "im3_dbv", "fund_one_tone_dbv"), rows,
                         {"iip3_dbm": iip3, "p1db_dbm": p1db})
             if p1db is None:

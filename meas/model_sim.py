@@ -11,20 +11,22 @@ MODEL = Path(__file__).resolve().parents[1] / "model"
 
 PARAMETERS = [
     "DT", "VDD", "TRIM_FIT",
-    "H_G_P", "H_G_N", "G1_P", "G1_N", "A2_P", "A2_N", "A3_P", "A3_N",
+    "H_G_P", "H_G_N", "G1_P", "G1_N", "A2_P", "A2_N", "A3_P", "A3_N", "F_HP_P", "F_HP_N",
+    "H_G_OFF_P", "H_G_OFF_N", "G1_OFF_P", "G1_OFF_N", "A2_OFF_P", "A2_OFF_N",
+    "A3_OFF_P", "A3_OFF_N", "F_HP_OFF_P", "F_HP_OFF_N", "V_FIT",
     "G_SW", "PHI_SW", "K3", "K5", "EPS_P", "EPS_N", "I_Q_P", "I_Q_N",
-    "R_IF_P", "R_IF_N", "C_IF",
+    "R_IF_P", "R_IF_N", "C_IF", "HELD_HIGH_P", "HELD_HIGH_N", "HELD_LOW_P", "HELD_LOW_N",
 ]
 
 # tb_quad holds the quad side and IF network alone
 QUAD_PARAMETERS = [
     "DT", "VDD", "G_SW", "PHI_SW", "K3", "K5", "EPS_P", "EPS_N", "I_Q_P", "I_Q_N",
-    "R_IF_P", "R_IF_N", "C_IF",
+    "R_IF_P", "R_IF_N", "C_IF", "HELD_HIGH_P", "HELD_HIGH_N", "HELD_LOW_P", "HELD_LOW_N",
 ]
 
 INTEGER_PARAMETERS = {"TRIM_FIT", "TRIM", "OUT_EVERY"}
 
-PIN_COLUMNS = ("vif", "vrf", "vsrc")
+PIN_COLUMNS = ("vif", "vrf", "vsrc", "vcm")
 QUAD_COLUMNS = ("vif", "iinj")
 
 
@@ -99,7 +101,7 @@ def _run(bench, keep, columns, params, stimulus, folder):
 
 
 def run_pins(params, folder, **stimulus):
-    """Run tb_pins in folder and return its dump (time, vif, vrf, vsrc)."""
+    """Run tb_pins in folder and return its dump (time, vif, vrf, vsrc, vcm)."""
     return _run("tb_pins", PARAMETERS, PIN_COLUMNS, params, stimulus, folder)
 
 

@@ -3,29 +3,74 @@
 // The time unit is the second, so delays and $realtime are in seconds.
 `timescale 1s/1fs
 
-// One side of the transconductor, from its pin to the signal current it sinks
-// from its tp node.
+// Both sides of the transconductor, from each pin to the signal current that
+// the side sinks from its tp node. A pin reaches its gate through the coupling
+// capacitor and the gate bias resistor, a first-order high-pass, and the gate
+// voltage is held to the range that the polynomial was fitted over.
 module gunradar_mixer_transconductor #(
-  parameter real H_G = 0.876,
-  parameter real G1 = 19.6e-3,
-  parameter real A2 = 0.0,
-  parameter real A3 = 0.0
+  parameter real DT = 25e-12,
+  parameter real V_FIT = 0.06
 ) (
-  input  real rf,
-  output real current
+  input  real rf_p,
+  input  real rf_n,
+  input  real h_g_p, g1_p, g2_p, g3_p, f_hp_p,
+  input  real h_g_n, g1_n, g2_n, g3_n, f_hp_n,
+  output real i_p,
+  output real i_n
 );
 
-  real gate;
+  localparam real PI = 3.14159265358979323846;
+  localparam real LEAD = $floor(DT / 4.0e-15 + 0.5) * 1e-15;
 
-  assign gate = H_G * rf;
-  assign current = G1 * gate * (1.0 + gate * (A2 + A3 * gate));
+  real pass_p = 0.0;
+  real pass_n = 0.0;
+  real last_p = 0.0;
+  real last_n = 0.0;
+  real gate_p, gate_n;
+  real take_p, take_n, keep_p, keep_n;
+
+  assign take_p = 1.0 / (1.0 + PI * f_hp_p * DT);
+  assign take_n = 1.0 / (1.0 + PI * f_hp_n * DT);
+  assign keep_p = (1.0 - PI * f_hp_p * DT) * take_p;
+  assign keep_n = (1.0 - PI * f_hp_n * DT) * take_n;
+
+  // We step a quarter step ahead of the quad side, so that it never reads a
+  // current in the middle of its update. Both sides share one process,
+  // because each process costs vvp as much as the arithmetic. The high-pass
+  // is the bilinear form of its R-C, because the exact form for a pin voltage
+  // held over a step reads a tone near the LO 0.005 dB high. Its capacitors
+  // start empty, so a DC already on the pins at time 0 decays from the gates
+  // like a step.
+  initial begin
+    #(DT - LEAD);
+    forever begin
+      pass_p = take_p * (rf_p - last_p) + keep_p * pass_p;
+      pass_n = take_n * (rf_n - last_n) + keep_n * pass_n;
+      last_p = rf_p;
+      last_n = rf_n;
+      gate_p = h_g_p * pass_p;
+      gate_n = h_g_n * pass_n;
+      if (gate_p > V_FIT)
+        gate_p = V_FIT;
+      else if (gate_p < -V_FIT)
+        gate_p = -V_FIT;
+      if (gate_n > V_FIT)
+        gate_n = V_FIT;
+      else if (gate_n < -V_FIT)
+        gate_n = -V_FIT;
+      i_p = gate_p * (g1_p + gate_p * (g2_p + g3_p * gate_p));
+      i_n = gate_n * (g1_n + gate_n * (g2_n + g3_n * gate_n));
+      #(DT);
+    end
+  end
 
 endmodule
 
 
 // Quad side and IF network, stepped every DT. We shape the two signal
 // currents, add the bias and commute them onto the IF outputs with switching
-// functions locked to the rising edges of lo_p. Each IF output is a
+// functions locked to the rising edges of lo_p. Once the LO stops, the quad
+// rests in the state of the level that lo_p holds. Each IF output is a
 // first-order R-C to VDD, advanced exactly for a current held over one step.
 module gunradar_mixer_quad #(
   parameter real DT = 25e-12,
@@ -40,7 +85,11 @@ module gunradar_mixer_quad #(
   parameter real I_Q_N = 0.78e-3,
   parameter real R_IF_P = 640.0,
   parameter real R_IF_N = 640.0,
-  parameter real C_IF = 2.3e-12
+  parameter real C_IF = 2.3e-12,
+  parameter real HELD_HIGH_P = 1.0,
+  parameter real HELD_HIGH_N = 1.0,
+  parameter real HELD_LOW_P = -1.0,
+  parameter real HELD_LOW_N = -1.0
 ) (
   input  real  i_p,
   input  real  i_n,
@@ -51,9 +100,13 @@ module gunradar_mixer_quad #(
 );
 
   localparam real PI = 3.14159265358979323846;
+  localparam real NAN = 0.0 / 0.0;
   localparam real A_P = $exp(-DT / (R_IF_P * C_IF));
   localparam real A_N = $exp(-DT / (R_IF_N * C_IF));
   localparam real OFF_GRID = DT / 1e-15 - $floor(DT / 1e-15 + 0.5);
+
+  // The LO counts as stopped once 1.5 of its periods pass without an edge.
+  localparam real STOPPED = 1.5;
 
   // The IF network's step factors assume that every delay of DT is exact, so
   // a step that the 1 fs precision would round is refused.
@@ -63,19 +116,30 @@ module gunradar_mixer_quad #(
 
   // LO edges
   // lo_n is not used, the phase comes from the rising edges of lo_p alone.
-  real  edge_latest;
-  real  edge_before;
-  real  phase_rate;
-  int   edge_count = 0;
-  logic lo_known = 1'b0;
+  real edge_latest = 0.0;
+  real edge_before;
+  real edge_any = 0.0;
+  real period = 0.0;
+  real phase_rate;
+  int  edge_count = 0;
 
+  // A rising edge after a stop starts the count again, so the stopped time
+  // is never taken for a period.
   always @(posedge lo_p) begin
+    if (edge_count >= 2 && $realtime - edge_latest > STOPPED * period)
+      edge_count = 0;
     edge_before = edge_latest;
     edge_latest = $realtime;
-    phase_rate = 2.0 * PI / (edge_latest - edge_before);
+    edge_any = $realtime;
     edge_count++;
-    lo_known = (edge_count >= 2);
+    if (edge_count >= 2) begin
+      period = edge_latest - edge_before;
+      phase_rate = 2.0 * PI / period;
+    end
   end
+
+  always @(negedge lo_p)
+    edge_any = $realtime;
 
   // IF state, starting settled at the DC currents with the LO running
   real x_p = R_IF_P * (I_Q_P * (1.0 + EPS_P) + I_Q_N * (1.0 - EPS_N)) / 2.0;
@@ -97,10 +161,11 @@ module gunradar_mixer_quad #(
       turn = $sqrt(-1.0 / (3.0 * K3));
   end
 
-  real held_p, held_n;
-  real j_p, j_n;
-  real swing, m_p, m_n;
-  real side_p, side_n;
+  real  held_p, held_n;
+  real  j_p, j_n;
+  real  swing, m_p, m_n;
+  real  side_p, side_n;
+  logic lo_unknown;
 
   // Every real operation costs vvp a fixed overhead, so the step below loads
   // each value as few times as it can. Powers are in Horner form for the
@@ -112,21 +177,31 @@ module gunradar_mixer_quad #(
     j_p = held_p * (1.0 + held_p * held_p * (K3 + K5 * held_p * held_p));
     j_n = held_n * (1.0 + held_n * held_n * (K3 + K5 * held_n * held_n));
 
-    // switching functions, idle until the LO period is known
-    if (lo_known) begin
+    // switching functions, the LO's own while it runs, else the held state
+    // An unknown lo_p leaves the quad state unknown, so the outputs go to NaN
+    // while the IF state keeps the mean of the two sides.
+    lo_unknown = 1'b0;
+    if (edge_count >= 2 && $realtime - edge_any < STOPPED * period) begin
       swing = 2.0 * G_SW * $cos(phase_rate * ($realtime - edge_latest) + PHI_SW);
       m_p = EPS_P + swing;
       m_n = EPS_N + swing;
+    end else if (lo_p === 1'b1) begin
+      m_p = HELD_HIGH_P;
+      m_n = HELD_HIGH_N;
+    end else if (lo_p === 1'b0) begin
+      m_p = HELD_LOW_P;
+      m_n = HELD_LOW_N;
     end else begin
       m_p = 0.0;
       m_n = 0.0;
+      lo_unknown = 1'b1;
     end
 
     // commutation and IF network, showing the present state before advancing it
     side_p = (I_Q_P + j_p < 0.0) ? 0.0 : I_Q_P + j_p;
     side_n = (I_Q_N + j_n < 0.0) ? 0.0 : I_Q_N + j_n;
-    if_p = VDD - x_p;
-    if_n = VDD - x_n;
+    if_p = lo_unknown ? NAN : VDD - x_p;
+    if_n = lo_unknown ? NAN : VDD - x_n;
     x_p = A_P * x_p + (1.0 - A_P) * R_IF_P * (side_p * (1.0 + m_p) + side_n * (1.0 - m_n)) / 2.0;
     x_n = A_N * x_n + (1.0 - A_N) * R_IF_N * (side_p * (1.0 - m_p) + side_n * (1.0 + m_n)) / 2.0;
 
@@ -137,10 +212,10 @@ endmodule
 
 
 // Gilbert-type downconversion mixer from its RF pins to its IF outputs, with
-// parameters fitted at one corner and one trim code. The two transconductor
-// sides feed the quad side, which commutes their currents into the IF network
-// once per model step. A trim code other than the fitted one drives both
-// outputs to NaN, because the fit says nothing about it.
+// parameters fitted at one corner for the chosen trim code (TRIM_FIT) and for
+// code 0, which turns the aux devices off. The two transconductor sides feed
+// the quad side, which commutes their currents into the IF network once per
+// model step. A trim code with an X or Z bit drives both outputs to NaN.
 module gunradar_mixer #(
   parameter real    DT = 25e-12,
   parameter real    VDD = 1.8,
@@ -153,6 +228,19 @@ module gunradar_mixer #(
   parameter real    A2_N = 0.0,
   parameter real    A3_P = 0.0,
   parameter real    A3_N = 0.0,
+  parameter real    F_HP_P = 8.0e6,
+  parameter real    F_HP_N = 8.0e6,
+  parameter real    H_G_OFF_P = 0.876,
+  parameter real    H_G_OFF_N = 0.876,
+  parameter real    G1_OFF_P = 18.5e-3,
+  parameter real    G1_OFF_N = 18.5e-3,
+  parameter real    A2_OFF_P = 0.0,
+  parameter real    A2_OFF_N = 0.0,
+  parameter real    A3_OFF_P = 0.0,
+  parameter real    A3_OFF_N = 0.0,
+  parameter real    F_HP_OFF_P = 8.0e6,
+  parameter real    F_HP_OFF_N = 8.0e6,
+  parameter real    V_FIT = 0.06,
   parameter real    G_SW = 0.55,
   parameter real    PHI_SW = 0.0,
   parameter real    K3 = 0.0,
@@ -163,7 +251,11 @@ module gunradar_mixer #(
   parameter real    I_Q_N = 0.78e-3,
   parameter real    R_IF_P = 640.0,
   parameter real    R_IF_N = 640.0,
-  parameter real    C_IF = 2.3e-12
+  parameter real    C_IF = 2.3e-12,
+  parameter real    HELD_HIGH_P = 1.0,
+  parameter real    HELD_HIGH_N = 1.0,
+  parameter real    HELD_LOW_P = -1.0,
+  parameter real    HELD_LOW_N = -1.0
 ) (
   input  real        rf_p,
   input  real        rf_n,
@@ -176,38 +268,78 @@ module gunradar_mixer #(
 
   localparam real NAN = 0.0 / 0.0;
 
+  initial
+    if (TRIM_FIT <= 0 || TRIM_FIT > 7)
+      $fatal(1, "fitted trim code %0d is not one of codes 1 to 7", TRIM_FIT);
+
+  // transconductor terms at the applied trim code
+  // The trim adds units of aux current in proportion to the code, so a code
+  // that was not fitted takes each term in that proportion between code 0
+  // and the fitted code. An unknown code keeps the fitted terms, which only
+  // the IF state sees while the outputs are NaN.
+  function automatic real weight_of(input logic [2:0] code);
+    if ($isunknown(code) || code == TRIM_FIT)
+      return 1.0;
+    return code / real'(TRIM_FIT);
+  endfunction
+
+  function automatic real blend(input real off, input real fitted, input real weight);
+    if (weight == 1.0)
+      return fitted;
+    return off + weight * (fitted - off);
+  endfunction
+
+  real weight;
+  real h_g_p, g1_p, g2_p, g3_p, f_hp_p;
+  real h_g_n, g1_n, g2_n, g3_n, f_hp_n;
+
+  assign weight = weight_of(trim);
+  assign h_g_p = blend(H_G_OFF_P, H_G_P, weight);
+  assign h_g_n = blend(H_G_OFF_N, H_G_N, weight);
+  assign g1_p = blend(G1_OFF_P, G1_P, weight);
+  assign g1_n = blend(G1_OFF_N, G1_N, weight);
+  assign g2_p = blend(G1_OFF_P * A2_OFF_P, G1_P * A2_P, weight);
+  assign g2_n = blend(G1_OFF_N * A2_OFF_N, G1_N * A2_N, weight);
+  assign g3_p = blend(G1_OFF_P * A3_OFF_P, G1_P * A3_P, weight);
+  assign g3_n = blend(G1_OFF_N * A3_OFF_N, G1_N * A3_N, weight);
+  assign f_hp_p = blend(F_HP_OFF_P, F_HP_P, weight);
+  assign f_hp_n = blend(F_HP_OFF_N, F_HP_N, weight);
+
   real i_p, i_n;
   real network_p, network_n;
 
-  gunradar_mixer_transconductor #(.H_G(H_G_P), .G1(G1_P), .A2(A2_P), .A3(A3_P)) side_p (
-    .rf(rf_p), .current(i_p)
-  );
-
-  gunradar_mixer_transconductor #(.H_G(H_G_N), .G1(G1_N), .A2(A2_N), .A3(A3_N)) side_n (
-    .rf(rf_n), .current(i_n)
+  gunradar_mixer_transconductor #(.DT(DT), .V_FIT(V_FIT)) sides (
+    .rf_p(rf_p), .rf_n(rf_n),
+    .h_g_p(h_g_p), .g1_p(g1_p), .g2_p(g2_p), .g3_p(g3_p), .f_hp_p(f_hp_p),
+    .h_g_n(h_g_n), .g1_n(g1_n), .g2_n(g2_n), .g3_n(g3_n), .f_hp_n(f_hp_n),
+    .i_p(i_p), .i_n(i_n)
   );
 
   gunradar_mixer_quad #(
     .DT(DT), .VDD(VDD), .G_SW(G_SW), .PHI_SW(PHI_SW), .K3(K3), .K5(K5),
     .EPS_P(EPS_P), .EPS_N(EPS_N), .I_Q_P(I_Q_P), .I_Q_N(I_Q_N),
-    .R_IF_P(R_IF_P), .R_IF_N(R_IF_N), .C_IF(C_IF)
+    .R_IF_P(R_IF_P), .R_IF_N(R_IF_N), .C_IF(C_IF),
+    .HELD_HIGH_P(HELD_HIGH_P), .HELD_HIGH_N(HELD_HIGH_N),
+    .HELD_LOW_P(HELD_LOW_P), .HELD_LOW_N(HELD_LOW_N)
   ) quad (
     .i_p(i_p), .i_n(i_n), .lo_p(lo_p), .lo_n(lo_n), .if_p(network_p), .if_n(network_n)
   );
 
   // trim check
   // always_comb also runs at time 0, so a code applied from the start is
-  // reported too. Icarus warns that $error here cannot be synthesized.
-  logic trim_fitted;
+  // reported too. Icarus warns that the messages here cannot be synthesized.
+  logic trim_known;
 
-  assign trim_fitted = (trim === TRIM_FIT);
+  assign trim_known = !$isunknown(trim);
 
   always_comb
-    if (trim !== TRIM_FIT)
-      $error("trim code %0d differs from the fitted code %0d, IF outputs forced to NaN",
-             trim, TRIM_FIT);
+    if ($isunknown(trim))
+      $error("trim code %b is unknown, IF outputs forced to NaN", trim);
+    else if (trim != TRIM_FIT && trim != 0)
+      $warning("trim code %0d is not fitted, transconductor taken in proportion between codes 0 and %0d",
+               trim, TRIM_FIT);
 
-  assign if_p = trim_fitted ? network_p : NAN;
-  assign if_n = trim_fitted ? network_n : NAN;
+  assign if_p = trim_known ? network_p : NAN;
+  assign if_n = trim_known ? network_n : NAN;
 
 endmodule

@@ -16,6 +16,19 @@ module tb_pins;
   parameter real    A2_N = 0.0;
   parameter real    A3_P = 0.0;
   parameter real    A3_N = 0.0;
+  parameter real    F_HP_P = 8.0e6;
+  parameter real    F_HP_N = 8.0e6;
+  parameter real    H_G_OFF_P = 0.876;
+  parameter real    H_G_OFF_N = 0.876;
+  parameter real    G1_OFF_P = 18.5e-3;
+  parameter real    G1_OFF_N = 18.5e-3;
+  parameter real    A2_OFF_P = 0.0;
+  parameter real    A2_OFF_N = 0.0;
+  parameter real    A3_OFF_P = 0.0;
+  parameter real    A3_OFF_N = 0.0;
+  parameter real    F_HP_OFF_P = 8.0e6;
+  parameter real    F_HP_OFF_N = 8.0e6;
+  parameter real    V_FIT = 0.06;
   parameter real    G_SW = 0.55;
   parameter real    PHI_SW = 0.0;
   parameter real    K3 = 0.0;
@@ -27,10 +40,17 @@ module tb_pins;
   parameter real    R_IF_P = 640.0;
   parameter real    R_IF_N = 640.0;
   parameter real    C_IF = 2.3e-12;
+  parameter real    HELD_HIGH_P = 1.0;
+  parameter real    HELD_HIGH_N = 1.0;
+  parameter real    HELD_LOW_P = -1.0;
+  parameter real    HELD_LOW_N = -1.0;
 
-  // LO
+  // LO, which rests at its last level from T_LO_STOP and runs again from the
+  // first whole period after T_LO_RESTART
   parameter real    F_LO = 2.45e9;
   parameter real    T_EDGE = 50e-12;
+  parameter real    T_LO_STOP = 1.0;
+  parameter real    T_LO_RESTART = 1.0;
 
   // RF tones, source EMF in differential peak volts, phase in degrees, and
   // the magnitude of the pin voltage over the source EMF (H_IN)
@@ -41,6 +61,10 @@ module tb_pins;
   parameter real    A2 = 0.0;
   parameter real    PH2 = 0.0;
   parameter real    H_IN = 1.0;
+
+  // common mode on both pins from T_CM on, in volts
+  parameter real    V_CM = 0.0;
+  parameter real    T_CM = 0.0;
 
   // record
   parameter real    T_STOP = 130e-9;
@@ -64,8 +88,13 @@ module tb_pins;
   gunradar_mixer #(
     .DT(DT), .VDD(VDD), .TRIM_FIT(TRIM_FIT), .H_G_P(H_G_P), .H_G_N(H_G_N),
     .G1_P(G1_P), .G1_N(G1_N), .A2_P(A2_P), .A2_N(A2_N), .A3_P(A3_P), .A3_N(A3_N),
-    .G_SW(G_SW), .PHI_SW(PHI_SW), .K3(K3), .K5(K5), .EPS_P(EPS_P), .EPS_N(EPS_N),
-    .I_Q_P(I_Q_P), .I_Q_N(I_Q_N), .R_IF_P(R_IF_P), .R_IF_N(R_IF_N), .C_IF(C_IF)
+    .F_HP_P(F_HP_P), .F_HP_N(F_HP_N), .H_G_OFF_P(H_G_OFF_P), .H_G_OFF_N(H_G_OFF_N),
+    .G1_OFF_P(G1_OFF_P), .G1_OFF_N(G1_OFF_N), .A2_OFF_P(A2_OFF_P), .A2_OFF_N(A2_OFF_N),
+    .A3_OFF_P(A3_OFF_P), .A3_OFF_N(A3_OFF_N), .F_HP_OFF_P(F_HP_OFF_P), .F_HP_OFF_N(F_HP_OFF_N),
+    .V_FIT(V_FIT), .G_SW(G_SW), .PHI_SW(PHI_SW), .K3(K3), .K5(K5), .EPS_P(EPS_P), .EPS_N(EPS_N),
+    .I_Q_P(I_Q_P), .I_Q_N(I_Q_N), .R_IF_P(R_IF_P), .R_IF_N(R_IF_N), .C_IF(C_IF),
+    .HELD_HIGH_P(HELD_HIGH_P), .HELD_HIGH_N(HELD_HIGH_N), .HELD_LOW_P(HELD_LOW_P),
+    .HELD_LOW_N(HELD_LOW_N)
   ) dut (
     .rf_p(rf_p), .rf_n(rf_n), .lo_p(lo_p), .lo_n(lo_n), .trim(trim),
     .if_p(if_p), .if_n(if_n)
@@ -75,14 +104,20 @@ module tb_pins;
   // Every edge is placed from its absolute time, so the rounding of each delay
   // to the 1 fs precision does not build up over a long record.
   initial begin
-    real target;
+    real rise, fall;
     for (longint k = 0; ; k++) begin
-      target = T_EDGE / 2.0 + k / F_LO;
-      #(target - $realtime);
+      rise = T_EDGE / 2.0 + k / F_LO;
+      fall = rise + 0.5 / F_LO;
+      if (rise > T_LO_STOP && rise < T_LO_RESTART) begin
+        if (T_LO_RESTART >= T_STOP) break;
+        k = longint'($ceil((T_LO_RESTART - T_EDGE / 2.0) * F_LO)) - 1;
+        continue;
+      end
+      #(rise - $realtime);
       lo_p = 1'b1;
       lo_n = 1'b0;
-      target = T_EDGE / 2.0 + (k + 0.5) / F_LO;
-      #(target - $realtime);
+      if (fall > T_LO_STOP && fall < T_LO_RESTART) continue;
+      #(fall - $realtime);
       lo_p = 1'b0;
       lo_n = 1'b1;
     end
@@ -106,19 +141,20 @@ module tb_pins;
     next_row = $ceil(T_WRITE / DT - 1e-6);
     file = $fopen(OUT, "w");
     if (file == 0) $fatal(1, "cannot open %s", OUT);
-    $fdisplay(file, " time vif vrf vsrc");
+    $fdisplay(file, " time vif vrf vsrc vcm");
 
     hold = DT / 2.0;
     for (step = 0.0; step <= last; step = step + 1.0) begin
       t = step * DT;
       vsrc = A1 * $sin(OMEGA1 * t + PHASE1) + A2 * $sin(OMEGA2 * t + PHASE2);
-      rf_p = H_IN * vsrc / 2.0;
-      rf_n = -rf_p;
+      rf_p = (t >= T_CM ? V_CM : 0.0) + H_IN * vsrc / 2.0;
+      rf_n = (t >= T_CM ? V_CM : 0.0) - H_IN * vsrc / 2.0;
       #(hold);
       hold = DT;
 
       if (step == next_row) begin
-        $fdisplay(file, "%.15e %.15e %.15e %.15e", t, if_p - if_n, rf_p - rf_n, vsrc);
+        $fdisplay(file, "%.15e %.15e %.15e %.15e %.15e", t, if_p - if_n, rf_p - rf_n, vsrc,
+                  (if_p + if_n) / 2.0);
         next_row = next_row + OUT_EVERY;
       end
     end

@@ -18,6 +18,10 @@ module tb_quad;
   parameter real    R_IF_P = 640.0;
   parameter real    R_IF_N = 640.0;
   parameter real    C_IF = 2.3e-12;
+  parameter real    HELD_HIGH_P = 1.0;
+  parameter real    HELD_HIGH_N = 1.0;
+  parameter real    HELD_LOW_P = -1.0;
+  parameter real    HELD_LOW_N = -1.0;
 
   // LO
   parameter real    F_LO = 2.45e9;
@@ -45,7 +49,9 @@ module tb_quad;
   gunradar_mixer_quad #(
     .DT(DT), .VDD(VDD), .G_SW(G_SW), .PHI_SW(PHI_SW), .K3(K3), .K5(K5),
     .EPS_P(EPS_P), .EPS_N(EPS_N), .I_Q_P(I_Q_P), .I_Q_N(I_Q_N),
-    .R_IF_P(R_IF_P), .R_IF_N(R_IF_N), .C_IF(C_IF)
+    .R_IF_P(R_IF_P), .R_IF_N(R_IF_N), .C_IF(C_IF),
+    .HELD_HIGH_P(HELD_HIGH_P), .HELD_HIGH_N(HELD_HIGH_N), .HELD_LOW_P(HELD_LOW_P),
+    .HELD_LOW_N(HELD_LOW_N)
   ) dut (
     .i_p(i_p), .i_n(i_n), .lo_p(lo_p), .lo_n(lo_n), .if_p(if_p), .if_n(if_n)
   );

@@ -1,5 +1,6 @@
 """Datasheet generator on small sign-off values and records."""
 
+import argparse
 import subprocess
 import sys
 
@@ -159,3 +160,26 @@ def test_garbled_values_exit_non_zero(tmp_path):
                           cwd=REPO, capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
     assert "header" in done.stderr
+
+
+def test_corner_figure_takes_the_model_gain_of_every_corner(tmp_path):
+    folder = values_folder(tmp_path, VALUES)
+    gains = {"tt": 14.27, "ss_hot": 12.41, "ss_cold": 13.05, "ff_cold": 15.18, "ff_hot": 11.39}
+    for corner, gain in gains.items():
+        log = folder / "model" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"gain_error_db = -0.04\ngain_db = {gain}\ntransistor_gain_db = 14.31\n")
+    options = argparse.Namespace(
+        signoff_run=folder, core_run=INPUTS / "core_run", config=REPO / "signoff/gunradar_mixer.toml",
+        core_config=REPO / "signoff/mixer_core.toml", runs=INPUTS / "runs", gds=tmp_path / "absent.gds",
+        tables=tmp_path / "out", plots=tmp_path / "out")
+    sheet = datasheet.Datasheet(options)
+    assert sheet.model_gains() == (gains, [])
+
+    # a corner whose log lacks the figure is named on the plot, never drawn as a number
+    (folder / "model" / "ss_cold" / "command.log").write_text("gain_error_db = -0.04\ngain_db = nan\n")
+    (folder / "model" / "ff_cold" / "command.log").unlink()
+    drawn, missing = sheet.model_gains()
+    assert set(drawn) == {"tt", "ss_hot", "ff_hot"} and missing == ["ss_cold", "ff_cold"]
+    assert generate(tmp_path / "out", folder) == 0
+    assert (tmp_path / "out" / "datasheet_corners.png").stat().st_size > 0

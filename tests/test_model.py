@@ -189,14 +189,209 @@ def test_quad_side_compression(tmp_path):
     assert abs(db(describing)) > 0.5
 
 
-# trim
-def test_unfitted_trim_code_gives_nan_and_raises(tmp_path):
-    with pytest.raises(SimulationError) as caught:
-        model_sim.run_pins(NOMINAL, tmp_path, F1=F_LO + 20e6, TRIM=5, T_STOP=1e-9)
-    assert "trim code 5 differs from the fitted code 4" in str(caught.value)
+# Pins to gates. Each pin reaches its gate through the coupling capacitor and the gate bias
+# resistor, so the model blocks DC as they do. FITTED is a set like the one that the model bench
+# fits at tt, polynomial, quad-side terms and held state included.
+FITTED = {
+    **NOMINAL, "H_G_P": 0.876, "H_G_N": 0.876, "G1_P": 19.55e-3, "G1_N": 19.56e-3,
+    "A2_P": 2.376, "A2_N": 2.378, "A3_P": -0.945, "A3_N": -0.934, "F_HP_P": 7.5e6, "F_HP_N": 7.5e6,
+    "V_FIT": 0.06, "G_SW": 0.525, "PHI_SW": -2.33, "K3": -3.33e4, "K5": -1.76e10,
+    "EPS_P": 0.001, "EPS_N": 0.001, "I_Q_P": 0.888e-3, "I_Q_N": 0.888e-3,
+    "R_IF_P": 583.0, "R_IF_N": 583.0, "C_IF": 2.08e-12,
+    "HELD_HIGH_P": 0.999, "HELD_HIGH_N": 0.999, "HELD_LOW_P": -0.999, "HELD_LOW_N": -0.999,
+}
+A_TONE = math.sqrt(8 * 100 * 1e-3 * 10 ** (-25 / 10))
 
-    vif = np.loadtxt(tmp_path / "tb_pins.dat", skiprows=1, ndmin=2)[:, 1]
-    assert np.isnan(vif).all()
+# ten time constants of a 7.5 MHz corner after time 0
+SETTLED = 250e-9
+
+
+def mean(path, name, start, window):
+    wave = waveform.load(path, model_sim.PIN_COLUMNS)
+    first, count = wave.window(start, window)
+    return float(np.mean(wave.column(name)[first:first + count]))
+
+
+def edge_current(params):
+    """Side current at the edge of the fitted gate range."""
+    gate = params["V_FIT"]
+    return params["G1_P"] * gate * (1 + gate * (params["A2_P"] + params["A3_P"] * gate))
+
+
+# The review's case: 0.9 V of common mode on both pins with a -25 dBm tone, which the
+# transistors' IF outputs do not notice.
+def test_common_mode_on_the_pins_leaves_the_outputs(tmp_path):
+    dumps = {}
+    for level in (0.0, 0.9):
+        dumps[level] = model_sim.run_pins(
+            FITTED, tmp_path / str(level), F1=F_LO + 20e6, A1=A_TONE, A2=0.0, H_IN=0.5, V_CM=level,
+            T_STOP=SETTLED + WINDOW,
+        )
+    levels = {level: mean(dump, "vcm", SETTLED, WINDOW) for level, dump in dumps.items()}
+    tones = {level: measure(dump, model_sim.PIN_COLUMNS, "vif", 20e6, SETTLED, WINDOW)
+             for level, dump in dumps.items()}
+    assert abs(levels[0.9] - levels[0.0]) < 0.5e-3
+    assert abs(db(tones[0.9] / tones[0.0])) < 0.01
+
+    # while the capacitors charge, the gates go no further than the fitted range
+    lowest = waveform.load(dumps[0.9], model_sim.PIN_COLUMNS).column("vcm").min()
+    assert lowest > FITTED["VDD"] - FITTED["R_IF_P"] * (FITTED["I_Q_P"] + edge_current(FITTED))
+
+
+# A common-mode step reaches both outputs alike and decays with the corner's time constant. The
+# IF network's own R-C (1.5 ns) lags the decay, which scales it by tau / (tau - R C).
+def test_common_mode_step_decays_with_the_corner(tmp_path):
+    params = {**NOMINAL, "F_HP_P": 6e6, "F_HP_N": 6e6}
+    step, at = 5e-3, 50e-9
+    dump = model_sim.run_pins(params, tmp_path, A1=0.0, A2=0.0, V_CM=step, T_CM=at, T_STOP=200e-9)
+    wave = waveform.load(dump, model_sim.PIN_COLUMNS)
+    before = mean(dump, "vcm", 40e-9, 10e-9)
+
+    tau = 1 / (2 * math.pi * params["F_HP_P"])
+    lag = tau / (tau - params["R_IF_P"] * params["C_IF"])
+    start = params["R_IF_P"] * params["G1_P"] * params["H_G_P"] * step * lag
+    for moment in (70e-9, 100e-9, 130e-9):
+        index = int(round(moment / params["DT"]))
+        moved = before - wave.column("vcm")[index]
+        assert moved == pytest.approx(start * math.exp(-(moment - at) / tau), rel=0.01)
+
+
+def test_gate_is_held_to_the_fitted_range(tmp_path):
+    params = {**NOMINAL, "A2_P": 2.4, "A2_N": 2.4, "A3_P": -0.9, "A3_N": -0.9, "V_FIT": 0.05}
+    dump = model_sim.run_pins(params, tmp_path, A1=0.0, A2=0.0, V_CM=0.9, T_CM=50e-9, T_STOP=400e-9)
+    lowest = waveform.load(dump, model_sim.PIN_COLUMNS).column("vcm").min()
+    floor = params["VDD"] - params["R_IF_P"] * (params["I_Q_P"] + edge_current(params))
+    assert floor - 1e-6 < lowest < floor + 0.1 * params["R_IF_P"] * edge_current(params)
+    assert abs(mean(dump, "vcm", 350e-9, 50e-9) - mean(dump, "vcm", 0.0, 50e-9)) < 1e-3
+
+
+# With the LO never started the quad rests with lo_p low, so side p reaches if_n and side n
+# reaches if_p: vif = -R_IF (side_p m_p - side_n m_n) through each output's R-C. A tone on the
+# pins then shows the high-pass directly. The window starts late, so that the transient of the
+# tone's start through the 6 MHz corner has died away.
+HELD = {**NOMINAL, "F_HP_P": 6e6, "F_HP_N": 6e6, "HELD_LOW_P": -0.9, "HELD_LOW_N": -0.9}
+
+
+@pytest.mark.parametrize("frequency", [1e6, 30e6])
+def test_held_quad_passes_the_pins_through_the_high_pass(tmp_path, frequency):
+    start, window = 300e-9, 1e-6
+    dump = model_sim.run_pins(HELD, tmp_path, F1=frequency, A1=0.02, A2=0.0, H_IN=H_IN, T_LO_STOP=0.0,
+                              T_STOP=start + window, T_WRITE=start)
+    wanted = measure(dump, model_sim.PIN_COLUMNS, "vif", frequency, start, window)
+
+    ratio = frequency / HELD["F_HP_P"]
+    high_pass = ratio / math.sqrt(1 + ratio**2)
+    expected = 0.9 * 2 * side_current(HELD, H_IN * 0.02) * high_pass * single_ended(HELD, frequency)
+    assert abs(db(wanted / expected)) < 0.05
+
+
+# LO control. The review's case: the LO held from 150 ns, where the transistors' quad rests in one
+# state and converts nothing, so the 20 MHz tone from 200 to 300 ns must go.
+def test_lo_held_converts_nothing(tmp_path):
+    stimulus = {"F1": F_LO + 20e6, "A1": 0.02, "A2": 0.0, "H_IN": H_IN, "T_STOP": 300e-9}
+    running = model_sim.run_pins(NOMINAL, tmp_path / "running", **stimulus)
+    held = model_sim.run_pins(NOMINAL, tmp_path / "held", T_LO_STOP=150e-9, **stimulus)
+
+    before = [measure(dump, model_sim.PIN_COLUMNS, "vif", 20e6, START, WINDOW) for dump in (running, held)]
+    assert before[1] == pytest.approx(before[0], rel=1e-9)
+    after = [measure(dump, model_sim.PIN_COLUMNS, "vif", 20e6, 200e-9, WINDOW) for dump in (running, held)]
+    assert after[1] < 1e-3 * after[0]
+
+
+# lo_p rises at 149.82 ns and falls at 150.02 ns, so the LO rests high after a stop at 150 ns and
+# low after one at 150.1 ns. The outputs' DC then shows which side each of them carries:
+# vif = -R_IF (I_Q_P m_p - I_Q_N m_n).
+@pytest.mark.parametrize("stop, level", [(150.0e-9, "HIGH"), (150.1e-9, "LOW")], ids=["high", "low"])
+def test_held_state_routes_each_side(tmp_path, stop, level):
+    params = {**NOMINAL, "I_Q_P": 0.7e-3, "I_Q_N": 0.9e-3, "HELD_HIGH_P": 0.8, "HELD_HIGH_N": 0.6,
+              "HELD_LOW_P": -0.7, "HELD_LOW_N": -0.5}
+    dump = model_sim.run_pins(params, tmp_path, A1=0.0, A2=0.0, T_LO_STOP=stop, T_STOP=300e-9)
+    expected = -params["R_IF_P"] * (params["I_Q_P"] * params[f"HELD_{level}_P"]
+                                    - params["I_Q_N"] * params[f"HELD_{level}_N"])
+    assert mean(dump, "vif", 200e-9, 100e-9) == pytest.approx(expected, abs=1e-6)
+
+
+# The LO stops at 100 ns with lo_p low and runs again from 200 ns on the same grid of edges. From
+# 200 ns the record must be the one of an LO that first starts there, because the stopped time
+# is never taken for a period, and once the IF network has settled it must be the one of an LO
+# that never stopped.
+def test_lo_restart_resumes_conversion(tmp_path):
+    stimulus = {"F1": F_LO + 20e6, "A1": 0.02, "A2": 0.0, "H_IN": H_IN, "T_STOP": 350e-9}
+    running = waveform.load(model_sim.run_pins(NOMINAL, tmp_path / "running", **stimulus), ("vif",))
+    late_start = waveform.load(model_sim.run_pins(NOMINAL, tmp_path / "late", T_LO_STOP=0.0,
+                                                  T_LO_RESTART=200e-9, **stimulus), ("vif",))
+    restarted = waveform.load(model_sim.run_pins(NOMINAL, tmp_path / "restarted", T_LO_STOP=100e-9,
+                                                 T_LO_RESTART=200e-9, **stimulus), ("vif",))
+    assert measure(restarted.path, model_sim.PIN_COLUMNS, "vif", 20e6, 150e-9, 50e-9) < 1e-3 * measure(
+        running.path, model_sim.PIN_COLUMNS, "vif", 20e6, 150e-9, 50e-9)
+
+    first, count = running.window(200e-9, 50e-9)
+    assert np.abs(restarted.column("vif")[first:first + count]
+                  - late_start.column("vif")[first:first + count]).max() < 1e-6
+    first, count = running.window(250e-9, WINDOW)
+    assert np.abs(restarted.column("vif")[first:first + count]
+                  - running.column("vif")[first:first + count]).max() < 1e-6
+
+
+LO_BENCH = """
+`timescale 1s/1fs
+module tb_lo;
+  real rf_p = 0.0, rf_n = 0.0, if_p, if_n;
+  logic lo_p, lo_n;
+  logic [2:0] trim = 3'd4;
+  gunradar_mixer dut (.rf_p(rf_p), .rf_n(rf_n), .lo_p(lo_p), .lo_n(lo_n), .trim(trim),
+                      .if_p(if_p), .if_n(if_n));
+  initial begin
+    #(1e-9) $display("unknown %g", if_p);
+    lo_p = 1'b0;
+    lo_n = 1'b1;
+    #(1e-9) $display("held %g", if_p);
+    repeat (20) #(204e-12) begin lo_p = ~lo_p; lo_n = ~lo_n; end
+    $display("running %g", if_p);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_unknown_lo_level_gives_nan_until_driven(tmp_path):
+    bench = tmp_path / "tb_lo.sv"
+    bench.write_text(LO_BENCH)
+    program = tmp_path / "tb_lo.vvp"
+    subprocess.run(
+        ["iverilog", "-g2012", "-o", str(program), "-s", "tb_lo",
+         str(model_sim.MODEL / "gunradar_mixer.sv"), str(bench)],
+        check=True, capture_output=True,
+    )
+    log = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
+    values = dict(line.split(" ", 1) for line in log.splitlines() if line.split(" ")[0] in
+                  ("unknown", "held", "running"))
+    assert math.isnan(float(values["unknown"]))
+    assert math.isfinite(float(values["held"])) and math.isfinite(float(values["running"]))
+
+
+# trim
+# Code 0 has its own fitted transconductor terms, and a code that was not fitted takes each term
+# in proportion to its aux current, code / TRIM_FIT of the way from code 0 to the fitted code.
+CODE_OFF = {**NOMINAL, "H_G_OFF_P": 0.85, "H_G_OFF_N": 0.85, "G1_OFF_P": 16.0e-3, "G1_OFF_N": 16.0e-3}
+
+
+def blended(params, name, code):
+    weight = code / params["TRIM_FIT"]
+    return params[f"{name}_OFF_P"] + weight * (params[f"{name}_P"] - params[f"{name}_OFF_P"])
+
+
+@pytest.mark.parametrize("code", [0, 2, 4, 7])
+def test_gain_follows_the_trim_code(tmp_path, code):
+    dump = model_sim.run_pins(
+        CODE_OFF, tmp_path, F1=F_LO + 20e6, A1=0.02, A2=0.0, H_IN=H_IN, T_STOP=STOP, TRIM=code,
+    )
+    wanted = measure(dump, model_sim.PIN_COLUMNS, "vif", 20e6)
+    pins = measure(dump, model_sim.PIN_COLUMNS, "vrf", F_LO + 20e6)
+
+    expected = (blended(CODE_OFF, "H_G", code) * blended(CODE_OFF, "G1", code)
+                * CODE_OFF["G_SW"] * single_ended(CODE_OFF, 20e6))
+    assert abs(db(wanted / pins / expected)) < 0.05
 
 
 TRIM_BENCH = """
@@ -210,10 +405,14 @@ module tb_trim;
   always #(204e-12) begin lo_p = ~lo_p; lo_n = ~lo_n; end
   initial begin
     #(1e-9) $display("before %g", if_p);
+    trim = 3'bx10;
+    #(1e-9) $display("unknown %g", if_p);
+    trim = 3'b0z1;
+    #(1e-9) $display("unknown %g", if_p);
+    trim = 3'd0;
+    #(1e-9) $display("known %g", if_p);
     trim = 3'd6;
-    #(1e-9) $display("during %g", if_p);
-    trim = 3'd2;
-    #(1e-9) $display("during %g", if_p);
+    #(1e-9) $display("known %g", if_p);
     trim = 3'd4;
     #(1e-9) $display("after %g", if_p);
     $finish;
@@ -222,7 +421,7 @@ endmodule
 """
 
 
-def test_trim_code_returning_to_the_fitted_one_restores_the_outputs(tmp_path):
+def test_unknown_trim_code_gives_nan_and_the_known_codes_return(tmp_path):
     bench = tmp_path / "tb_trim.sv"
     bench.write_text(TRIM_BENCH)
     program = tmp_path / "tb_trim.vvp"
@@ -238,18 +437,20 @@ def test_trim_code_returning_to_the_fitted_one_restores_the_outputs(tmp_path):
     values = {}
     for line in log.splitlines():
         label, _, value = line.partition(" ")
-        if label in ("before", "during", "after"):
+        if label in ("before", "unknown", "known", "after"):
             values.setdefault(label, []).append(float(value))
-    assert all(math.isfinite(value) for value in values["before"] + values["after"])
-    assert all(math.isnan(value) for value in values["during"])
-    assert len(values["during"]) == 2
+    assert len(values["unknown"]) == 2 and len(values["known"]) == 2
+    assert all(math.isnan(value) for value in values["unknown"])
+    assert all(math.isfinite(value) for value in values["before"] + values["known"] + values["after"])
     assert abs(values["after"][0] - values["before"][0]) < 1e-6
 
-    # one message for each unfitted code applied, none on the return
-    messages = [line for line in log.splitlines() if line.startswith("ERROR")]
-    assert len(messages) == 2
-    assert "trim code 6 differs from the fitted code 4" in messages[0]
-    assert "trim code 2 differs from the fitted code 4" in messages[1]
+    # an error for each unknown code, a warning for the code that was not fitted, nothing for 0
+    errors = [line for line in log.splitlines() if line.startswith("ERROR")]
+    warnings = [line for line in log.splitlines() if line.startswith("WARNING")]
+    assert len(errors) == 2
+    assert "trim code x10 is unknown" in errors[0]
+    assert "trim code 0z1 is unknown" in errors[1]
+    assert len(warnings) == 1 and "trim code 6 is not fitted" in warnings[0]
 
 
 # failed runs
@@ -266,8 +467,8 @@ def test_unknown_stimulus_fails_the_compile_of_the_quad_bench(tmp_path):
 
 
 def test_nan_at_the_fitted_trim_code_raises(tmp_path):
-    # a gate swing this large overflows the cubic, and inf - inf reaches vif
-    params = {**NOMINAL, "H_G_P": 1e300, "A3_P": 1.0, "A3_N": 1.0}
+    # a transconductance this large overflows both IF states, and inf - inf reaches vif
+    params = {**NOMINAL, "G1_P": 1e308, "G1_N": 1e308}
     with pytest.raises(SimulationError) as caught:
         model_sim.run_pins(params, tmp_path, F1=F_LO + 20e6, T_STOP=1e-9)
     assert "not finite" in str(caught.value)

@@ -59,6 +59,61 @@ def test_transconductor_curve_refuses_no_gain(tmp_path):
         model_fit.transconductor_curve(path)
 
 
+def test_gate_range_is_the_sweep_on_both_sides(tmp_path):
+    path = tmp_path / "transconductor.dat"
+    sweep_file(path, 0.02, 2.4, -0.9)
+    assert model_fit.gate_range(path) == pytest.approx(0.06, abs=1e-6)
+
+    # an asymmetric sweep reaches no further than its shorter side on one of the gates
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(text[:-3]) + "\n")
+    assert model_fit.gate_range(path) == pytest.approx(0.045, abs=1e-6)
+
+
+def test_high_pass_corner_from_one_low_point():
+    corner, frequency = 7.5e6, 1e6
+    ratio = (frequency / corner) / math.sqrt(1 + (frequency / corner) ** 2)
+    assert model_fit.high_pass_corner(ratio, frequency) == pytest.approx(corner, rel=1e-9)
+    for ratio in (0.0, 1.0, 1.2, float("nan")):
+        with pytest.raises(MeasurementError):
+            model_fit.high_pass_corner(ratio, frequency)
+
+
+HELD_DROPS = {"high_tp_p": 5.67e-3, "high_tp_n": 2.5e-6, "high_tn_p": 1.0e-6, "high_tn_n": 5.60e-3,
+              "low_tp_p": 3.0e-6, "low_tp_n": 5.66e-3, "low_tn_p": 5.61e-3, "low_tn_n": 2.0e-6}
+
+
+def test_held_state_follows_the_output_that_carries_each_side():
+    states = model_fit.held_state(HELD_DROPS)
+    assert states["HELD_HIGH_P"] == pytest.approx((5.67e-3 - 2.5e-6) / (5.67e-3 + 2.5e-6))
+    assert states["HELD_HIGH_N"] == pytest.approx((5.60e-3 - 1.0e-6) / (5.60e-3 + 1.0e-6))
+    assert states["HELD_LOW_P"] == pytest.approx((3.0e-6 - 5.66e-3) / (3.0e-6 + 5.66e-3))
+    assert states["HELD_LOW_N"] == pytest.approx((2.0e-6 - 5.61e-3) / (2.0e-6 + 5.61e-3))
+
+    # swapped outputs swap the signs
+    swapped = {name[:-1] + {"p": "n", "n": "p"}[name[-1]]: value for name, value in HELD_DROPS.items()}
+    assert model_fit.held_state(swapped)["HELD_HIGH_P"] == pytest.approx(-states["HELD_HIGH_P"])
+    with pytest.raises(MeasurementError):
+        model_fit.held_state(dict(HELD_DROPS, low_tn_p=0.0, low_tn_n=0.0))
+    with pytest.raises(KeyError):
+        model_fit.held_state({name: value for name, value in HELD_DROPS.items() if name != "high_tp_n"})
+
+
+INSTANCE = """* instance
+.param trim_code = 4
+.param trim0_level = {vdd*(trim_code - 2*floor(trim_code/2))}
+"""
+
+
+def test_instance_takes_another_trim_code():
+    text = model_fit.instance_with_trim(INSTANCE, 0)
+    assert ".param trim_code = 0" in text and "trim_code = 4" not in text
+    assert "trim0_level" in text
+    for broken in (INSTANCE.replace(".param trim_code = 4\n", ""), INSTANCE + ".param trim_code = 5\n"):
+        with pytest.raises(MeasurementError):
+            model_fit.instance_with_trim(broken, 0)
+
+
 BLOCK = {"r_p": 610.0, "r_n": 610.0, "lo_duty": 0.5, "gate_slope": 9.3e10, "lo_period": 4.08e-10,
          "pair_p": 0.0, "pair_n": 0.0, "pair_p_split": -6.1, "pair_n_split": 6.1}
 
@@ -120,6 +175,29 @@ def test_compression_point_interpolates():
     gains = [14.0, 13.9, 13.4, 12.6]
     assert model_records.compression_point(levels, gains) == pytest.approx(-10 + 5 * 0.4 / 0.8)
     assert model_records.compression_point(levels[:2], gains[:2]) is None
+
+
+# A cubic's describing function compresses as 1 - c A^2, so its gain falls 1 dB where
+# c 10^(p/10) = 1 - 10^(-1/20). The 2.5 dB grid of the level table misses that by more than
+# 0.1 dB, and the 0.25 dB search must land within 0.05 dB.
+def test_compression_search_finds_p1db_on_the_fine_grid():
+    p1db = -9.45
+    c = (1 - 10 ** (-1 / 20)) / 10 ** (p1db / 10)
+
+    def gain(level):
+        return 14.0 + 20 * math.log10(1 - c * 10 ** (level / 10))
+
+    levels = list(model_records.LEVELS)
+    coarse = model_records.compression_point(levels, [gain(level) for level in levels])
+    fine = model_records.compression_search(gain, levels[0], levels[-1])
+    assert abs(coarse - p1db) > 0.1
+    assert fine == pytest.approx(p1db, abs=0.05)
+
+    # the search stops at the first grid point past the fall, and finds none without one
+    asked = []
+    model_records.compression_search(lambda level: asked.append(level) or gain(level), -40.0, -5.0)
+    assert asked[-1] == pytest.approx(-9.25) and len(asked) == 124
+    assert model_records.compression_search(lambda level: 14.0, -40.0, -5.0) is None
 
 
 def test_parameter_file_needs_every_parameter(tmp_path):

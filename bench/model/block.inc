@@ -42,26 +42,9 @@ isink_n xdut.xcore.tn 0 0
 
 .control
 set num_threads=1
-op
-* operating point kept in variables, because vectors go with their plot
-let value = v(xdut.xcore.tp)
-set tp0 = $&value
-let value = v(xdut.xcore.tn)
-set tn0 = $&value
-let value = v(xdut.gp)
-set gp0 = $&value
-let value = v(xdut.gn)
-set gn0 = $&value
-let value = v(xdut.ap)
-set ap0 = $&value
-let value = v(xdut.an)
-set an0 = $&value
-let value = v(xdut.vbp)
-set bp0 = $&value
-echo "fit: tp_v = $tp0"
 
-* LO edges at the quad gates over two cycles after three
-tran 2p 2.05n 0 2p
+* LO edges at the quad gates over the fifth cycle, the transient ending just after it
+tran 2p 1.85n 0 2p
 meas tran rise_one when v(xdut.xcore.ga)=v(xdut.xcore.gb) rise=4
 meas tran fall_one when v(xdut.xcore.ga)=v(xdut.xcore.gb) fall=4
 meas tran rise_two when v(xdut.xcore.ga)=v(xdut.xcore.gb) rise=5
@@ -71,6 +54,25 @@ let gate_diff = v(xdut.xcore.ga) - v(xdut.xcore.gb)
 let gate_slope_all = deriv(gate_diff)
 meas tran gate_slope find gate_slope_all at=rise_one
 meas tran cross_v find v(xdut.xcore.ga) at=rise_one
+
+* operating point, from the transient's first point
+* The transient starts from the same solve that an op would make, so its first point gives the
+* same values for one solve less. They are kept in variables, because vectors go with their plot.
+let value = v(xdut.xcore.tp)[0]
+set tp0 = $&value
+let value = v(xdut.xcore.tn)[0]
+set tn0 = $&value
+let value = v(xdut.gp)[0]
+set gp0 = $&value
+let value = v(xdut.gn)[0]
+set gn0 = $&value
+let value = v(xdut.ap)[0]
+set ap0 = $&value
+let value = v(xdut.an)[0]
+set an0 = $&value
+let value = v(xdut.vbp)[0]
+set bp0 = $&value
+echo "fit: tp_v = $tp0"
 echo "fit: lo_period = $&lo_period"
 echo "fit: lo_duty = $&lo_duty"
 echo "fit: gate_slope = $&gate_slope"

@@ -1,10 +1,9 @@
-* switching gain and quad-side compression: a tone of current sunk from tp and tn,
+* switching gain and quad-side compression: a tone of current sunk from tp and tn at one level,
 * LO running, transconductor in place, RF source at rest
 
 rsrc_p rf_p 0 50
 rsrc_n rf_n 0 50
 
-.param i_inj = 0
 isink_p xdut.xcore.tp 0 dc 0 sin(0 {i_inj} {f_lo + 20e6})
 isink_n xdut.xcore.tn 0 dc 0 sin(0 {-i_inj} {f_lo + 20e6})
 
@@ -13,18 +12,10 @@ isink_n xdut.xcore.tn 0 dc 0 sin(0 {-i_inj} {f_lo + 20e6})
 .control
 set num_threads=1
 save v(if_p) v(if_n)
+tran 5p 80n 0 5p
+linearize
+let vif = v(if_p) - v(if_n)
 set wr_singlescale
 set wr_vecnames
-
-* one run and one dump per level
-foreach name one two three
-  let level = inject_{$name}
-  alterparam i_inj = $&level
-  reset
-  tran 5p 80n 0 5p
-  linearize
-  let vif = v(if_p) - v(if_n)
-  wrdata inject_{$name}.dat vif
-  destroy all
-end
+wrdata inject.dat vif
 .endc
