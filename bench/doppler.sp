@@ -12,7 +12,7 @@ vrf_n src_n 0 sin(0 {-a_tone/2} {f_lo} 0 0 {phase})
 rsrc_p src_p rf_p 50
 rsrc_n src_n rf_n 50
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .control
 save v(if_p) v(if_n) v(rf_p) v(rf_n)

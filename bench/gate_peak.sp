@@ -5,7 +5,7 @@ gunradar mixer quad gate swing: excursions of the last LO inverters' outputs pas
 rsrc_p rf_p 0 50
 rsrc_n rf_n 0 50
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .control
 save v(vdd) v(xdut.xcore.ga) v(xdut.xcore.gb) v(xdut.xcore.tp) v(xdut.xcore.tn) v(if_p) v(if_n)

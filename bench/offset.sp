@@ -6,11 +6,11 @@ gunradar mixer IF offset: differential DC with the LO running and no RF
 rsrc_p rf_p 0 50
 rsrc_n rf_n 0 50
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .control
 save v(if_p) v(if_n)
-tran 5p 40.1n 0 5p
+tran 10p 40.1n 0 10p
 * 49 whole LO cycles after 20 ns
 meas tran level_p avg v(if_p) from=20n to=40n
 meas tran level_n avg v(if_n) from=20n to=40n

@@ -5,7 +5,7 @@ gunradar mixer total power with the LO running
 rsrc_p rf_p 0 50
 rsrc_n rf_n 0 50
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .control
 save i(vdd) v(vdd)

@@ -26,6 +26,8 @@ rsrc_n rf_n 0 50
 cload_p if_p 0 2p
 cload_n if_n 0 2p
 
+.options klu
+
 .control
 set num_threads=1
 save v(vdd) v(if_p) v(if_n)

@@ -4,11 +4,11 @@ gunradar mixer two-tone: conversion gain and IIP3 at 20 and 30 MHz IF
 
 .include bench/twotone.inc
 
-.options reltol=1e-5
+.options reltol=1e-5 klu
 
 .control
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(src_p) v(src_n)
-tran 1p 130n 0 1p
+tran 2p 130n 0 2p
 linearize
 let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)
