@@ -97,18 +97,24 @@ explain the trim shortfall and the changes made to close the corners.
 chip's simulations. It runs in Icarus (`iverilog -g2012`, `vvp`) with real ports (rf_p, rf_n and
 if_p, if_n as voltages, lo_p, lo_n and trim[2:0] as logic) and a time step DT, 25 ps by default,
 at which a 130 ns record takes a fraction of a second and a 100 us record about 25 s. Each side
-has a pins-to-gates transfer and a transconductor i = g1 (v + a2 v^2 + a3 v^3), the quad side
+has a pins-to-gates transfer with the first-order high-pass of its coupling capacitor and gate
+bias resistor, and a transconductor i = g1 (v + a2 v^2 + a3 v^3) held to the gate range it was
+fitted over, so a common mode or a DC level on the pins reaches neither output. The quad side
 adds its own third- and fifth-order terms and commutes both sides with a switching function
-locked to the LO edges, and each IF output is a first-order R-C to vdd. A trim code other than
-the fitted one drives the outputs to NaN with an error message.
+locked to the LO edges. After 1.5 LO periods without an edge the model treats the LO as
+stopped and holds the quad in the state that the LO pins' levels give, fitted from a run with
+the LO held, so a stopped LO converts nothing; the next edges restart the conversion. Each IF
+output is a first-order R-C to vdd. Trim codes 0 (aux off) and 4 (the chosen code) are fitted;
+another code, or an X or Z on the trim or LO pins, drives the outputs to NaN with an error
+message.
 
 The command bench `model` (`meas/model_fit.py`, decks in `bench/model/`) fits every parameter
 at its corner from block runs of the four cells, with the core as its extraction:
 
 | Step | Run | Parameters |
 |---|---|---|
-| 1 | AC at 2.45 GHz, LO held, tp and tn held by 1 F | pins-to-gates transfer and short-circuit g1 of each side |
-| 2 | DC sweep of each side's gates about the operating point, tp held | g2/g1 and g3/g1 of each side |
+| 1 | AC at 2.45 GHz and at a low frequency, LO held in each state, tp and tn held by 1 F, at codes 4 and 0 | pins-to-gates transfer, its high-pass corner, short-circuit g1 of each side, the held quad state |
+| 2 | DC sweep of each side's gates about the operating point, tp held, at codes 4 and 0 | g2/g1 and g3/g1 of each side, the fitted gate range |
 | 3 | a tone of current sunk from tp and tn at the -25 dBm test's level and two larger levels up to the quad current, LO running | switching gain V_IF / (Z_IF I_tp) and the quad side's third- and fifth-order terms |
 | 4 | a 10 uA, 20 MHz current between if_p and if_n, LO running | IF output R and C, load drop |
 | 5 | the DC runs of step 2 with the loads, the quad pairs and the LO edges, over 30 fixed seeds with the kit's mismatch on | per-side g1 (as a ratio to nominal), g2, g3, load resistance, each pair's switching offset |
@@ -119,7 +125,10 @@ fails if they miss its V_IF / I_tp by more than 0.05 dB. It then runs the model 
 stimulus and prints the gain error, and it runs each of the 30 drawn parameter sets on a two-tone
 at LO + 20 and 25 MHz, whose second-order product at 5 MHz lies on no third-order product, for
 IIP2 (the lowest of the 30) and the offset spread. The bench draws its own seeds because a row's
-mismatch samples would rerun the whole fit 30 times. A second command bench, `model_iip3`,
+mismatch samples would rerun the whole fit 30 times, and it runs the draws in three
+single-thread workers. A third command bench, `model_gain`, makes the same fit at the chosen code
+without the draws or the whole-mixer run, for the model's gain row alone, so that the coupling
+fault reruns only what that row needs. A second command bench, `model_iip3`,
 refits the quad side's third-order term from a two-tone injection at the test's level and
 compares the model's IIP3 with the transistors' two-tone. The fitted parameters are written to
 `model_params.txt` in the bench's run folder, and `make records` runs the model for the records
