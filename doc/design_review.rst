@@ -7,7 +7,8 @@ it. Runs named ``runs/*.txt`` are make targets (``make recorded``) whose text ou
 committed. A second review of the architecture added cases C1 and C2, and a review of the first
 cut of the netlists, benches and measurement code added V1 to V7, and a review of the drawn and
 extracted core added V8 to V12, and a review of the repaired core and its bias loop added V13 to
-V17. A review of the model's plan added M1 to M5. Figures marked extracted come from the sign-off run or a recorded run with the drawn core,
+V17. A review of the model's plan added M1 to M5, and a review of the model, the sensing loop
+and the records added V18 to V26, of which V18, V19, V22, V23 and V26 are still open. Figures marked extracted come from the sign-off run or a recorded run with the drawn core,
 the others from the schematic.
 
 .. list-table::
@@ -71,11 +72,12 @@ the others from the schematic.
    * - R7
      - Numerical floor and start-up leakage in the two-tone window.
      - breaks iip3 and trim
-     - reltol 1e-5, 1 ps step, 30 ns settling. IIP3 moved 0.05 dB at tt and 0.11 dB at
-       ss_cold between 20 and 30 ns of settling (``runs/settle.txt``, recorded on the design
-       before the load-drop loop moved onto the core's outputs and not run again since). The IM3 slope between -35 and -25 dBm at tt
-       is 3.5:1 and IIP3 falls from +7.0 to +4.4 dBm, which points at fifth-order distortion
-       rather than a numerical floor (the floor would raise low-level IM3).
+     - reltol 1e-5, 2 ps step (1 ps before V20), 30 ns settling. IIP3 moved 0.05 dB at tt and
+       0.11 dB at ss_cold between 20 and 30 ns of settling (``runs/settle.txt``, recorded at a
+       1 ps step on the design before the load-drop loop moved onto the core's outputs, and not
+       run again since). The IM3 slope between -35 and -25 dBm at tt is 3.5:1 and IIP3 falls
+       from +7.0 to +4.4 dBm, which points at fifth-order distortion rather than a numerical
+       floor (the floor would raise low-level IM3).
      - ``runs/settle.txt``, ``runs/level.txt``
    * - R8
      - Gain at ss, 85 C, 1.62 V with low resistance.
@@ -369,3 +371,98 @@ the others from the schematic.
        and the model_iip3 bench's own two-tone at reltol 1e-5 ends the spec stage. The
        specification's 30-minute aim is not met.
      - ``runs/ci.txt``
+   * - V18
+     - IIP3 depends on the tones' side and spacing. At tt (extracted core, -25 dBm a tone) it
+       reads +4.9 dBm for tones at LO + 20 and 30 MHz (the specification's test), +3.03 dBm
+       below the LO and +3.69 dBm at LO + 5 and 7.5 MHz. With the load-drop amplifier's
+       output held by 1 F at its operating point, a copy of the design read +3.69 dBm above and
+       +3.68 dBm below the LO, so the loop, crossing over at 5 to 9 MHz, writes the tones'
+       second-order beat onto vbp.
+     - serious: the sign-off figure rests on a cancellation
+     - Open in this design. A loop that is fast at power-up and crosses over below 100 kHz in
+       operation, which brings the sides within 0.4 dB at tt, ss_cold and ff_hot, is still
+       being proved over the power-up at every corner, and is not in these netlists.
+     - ``signoff/pending`` (design_review_V18)
+   * - V19
+     - With iref 10 % high (22 uA) the worst of 30 samples at ss_cold gives a load drop of
+       0.603 V on the more loaded output (0.592 V at 20 uA), against the 0.6 V row; at
+       ff_cold_reshigh 0.586 V.
+     - serious: an on-chip reference varies that much
+     - Open in this design: the target's floor term still comes from a sink mirrored from the
+       reference.
+     - ``signoff/pending`` (design_review_V19)
+   * - V20
+     - CI took 53.8 minutes alone and 66.8 beside other work (16908 CPU-s), against the
+       specification's 30-minute aim, and ``runs/cpu.txt`` came from an earlier design.
+     - serious for every landing
+     - The transient benches use KLU (``.options klu``, in no deck with ``.noise``); the two-tone
+       and trim benches run at a 2 ps step and the offset bench at 10 ps; the model fit's 30
+       draws run in three single-thread workers; the coupling fault reruns the model's gain
+       alone (``model_gain``); ``bias_loop`` keeps only its AC runs; the benches are listed
+       longest first. When the cuts were made, KLU took 12 to 24 % off the transient benches'
+       CPU time with their figures unchanged, the 2 ps step moved IIP3 by at most 0.005 dB and
+       the 10 ps step the offset by at most 0.005 mV; those comparison runs were not kept as
+       records. ``runs/ci.txt`` gives the clean-clone wall time of this design, and
+       ``runs/cpu.txt`` was not measured again.
+     - ``runs/ci.txt``
+   * - V21
+     - Records from earlier designs read as current: ``runs/settle.txt`` and ``runs/cpu.txt``,
+       R7 and R10 of this table, the README's claim that the datasheet held the sign-off run's
+       tables, the model's P1dB from 2.5 dB steps (-9.60 dBm against -9.45 dBm on a 0.25 dB
+       grid), and a corner figure that drew the model at ff_hot only.
+     - misleads a reader
+     - The model's P1dB is searched on a 0.25 dB grid and the datasheet's corner figure draws
+       the model at all five corners. R7 and R10 now say which records are from earlier designs.
+       ``runs/settle.txt`` and ``runs/cpu.txt`` were not run again.
+     - ``tests/test_model_fit.py`` (compression_search_finds_p1db_on_the_fine_grid),
+       ``tests/test_datasheet.py``, R7, R10
+   * - V22
+     - The error amplifier's tail leaves saturation at 1.62 V: its pfet pair sits at 0.27 to
+       0.37 V of input common mode with about 1.23 V of |Vgs| at ss_cold, so the tail's vds
+       less its vdsat is -71 mV at ss_cold and -72 mV at ss_cold_reslow.
+     - medium: the loop's gain rests on a triode device
+     - Open in this design.
+     - ``signoff/pending`` (design_review_V22)
+   * - V23
+     - ``runs/crossings.txt`` gives drop_peaking_db 1.055 dB at ff_cold_reshigh against the 1 dB
+       drop_loop_peaking row, which the README marked met.
+     - medium: a crossing misses a project row without a pending row
+     - Open in this design; the crossing is a pending row, and the README no longer marks the
+       row met at the crossings.
+     - ``runs/crossings.txt``, ``signoff/pending`` (design_review_V23)
+   * - V24
+     - The model applied the transconductor to the pin voltage, while the pins reach the gates
+       through the MIM capacitors and the bias resistors, a high-pass near 8 MHz: a 0.9 V
+       common mode on the pins with a -25 dBm tone put both model outputs at -8.59 V.
+     - serious for the sensor chip's simulations
+     - Each side has the high-pass, its corner fitted from a low-frequency point of the AC
+       block run, and the transconductor polynomial is held to the gate range it was fitted
+       over.
+     - ``tests/test_model.py`` (common_mode_on_the_pins_leaves_the_outputs,
+       common_mode_step_decays_with_the_corner, gate_is_held_to_the_fitted_range,
+       held_quad_passes_the_pins_through_the_high_pass); ``tests/test_model_fit.py``
+       (high_pass_corner_from_one_low_point, gate_range_is_the_sweep_on_both_sides)
+   * - V25
+     - The model's control pins did not behave like the circuit's: with the LO held after
+       150 ns the model kept converting (0.1058 V of IF tone from 200 to 300 ns), and any trim
+       code but the fitted one, code 0 included, gave NaN.
+     - serious for the LO, medium for the trim
+     - The model treats the LO as stopped after 1.5 periods without an edge and holds the quad
+       in a state fitted from an LO-held block run; codes 0 and 4 are fitted, and NaN is left
+       for other codes and for X and Z.
+     - ``tests/test_model.py`` (lo_held_converts_nothing, held_state_routes_each_side,
+       lo_restart_resumes_conversion, unknown_lo_level_gives_nan_until_driven,
+       gain_follows_the_trim_code, unknown_trim_code_gives_nan_and_the_known_codes_return);
+       ``tests/test_model_fit.py`` (held_state_follows_the_output_that_carries_each_side,
+       instance_takes_another_trim_code)
+   * - V26
+     - vdd stepped from 1.62 to 1.98 V in 10 ns at tt with the LO running takes the cycle-mean
+       load drop to 0.655 V for 15 to 20 ns (0.571 V before the loop sensed the IF outputs).
+     - medium
+     - Open. Three recorded attempts on a slow form of the loop (the slow loop alone, the main
+       gate-bias resistors at 5 kohm, 3 pF from vdd to the pfet mirrors' gate) left the peak at
+       0.644, 0.633 and 0.636 V.
+     - ``runs/attempts/supply_step_attempt1_slow_loop.txt``,
+       ``runs/attempts/supply_step_attempt2_gate_bias.txt``,
+       ``runs/attempts/supply_step_attempt3_bias_decoupling.txt``, ``signoff/pending``
+       (supply_step_peak_drop)

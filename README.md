@@ -86,7 +86,9 @@ loads) and the least IIP3 +1.6 dBm (ff, 85 C, 1.62 V, high-resistance loads). Th
 stays at least 0.65 mA at every crossing (schematic), and all 30 mismatch samples keep the load
 drop under 0.6 V at both high-resistance crossings (the load-drop table in the design notes).
 The bleed cascode keeps only 0.04 V above its vdsat at ff, 85 C, 1.62 V with high-resistance
-loads, against at least 0.17 V at the locked corners.
+loads, against at least 0.17 V at the locked corners. The load-drop loop peaks by 1.055 dB at ff, -40 C, 1.98 V with
+high-resistance loads, past the 1 dB of its row, which the locked corners meet; that crossing is
+in `signoff/pending`.
 
 `signoff/pending` lists every row and part that is not met or not built, and the design notes
 explain the trim shortfall and the changes made to close the corners.
