@@ -98,17 +98,12 @@ the others from the schematic.
    * - R10
      - CI time over budget.
      - CI fails to land
-     - Benches have their own settings, and faults aim at the zero-Doppler bench at tt. With the
-       core simulated from its extraction (364 single-finger devices against 22 instances) a
-       two-tone run takes about six minutes instead of 40 s, and the trim bench, two two-tone
-       runs in one deck, about nine. With the power-up bench at every corner, the nominal
-       offset row and the second bias loop, a whole CI run on eight cores took 17 minutes and
-       114 CPU-minutes, so it needs about an hour on two cores. It was not run on two cores after the
-       core was drawn. The CPU times in ``runs/cpu.txt`` were taken beside other runs and read
-       high (the offset bench 1390 s against 882 s on a quiet machine before). Since V13 the bias
-       is simulated as single fingers too, and a two-tone run at tt takes about 13 minutes
-       beside two others, twice as long as before, so the benches' time-outs were doubled. A
-       whole CI run of this design was not completed outside CI (``runs/ci.txt``).
+     - Benches have their own settings, and faults aim at the zero-Doppler bench at tt. The core
+       and the bias are simulated as single fingers (364 devices in the core's extraction), so a
+       two-tone run takes several minutes. After the cuts of V20, a clean-clone CI run at c1aea43
+       took 3648 s on 8 cores (20662 user CPU-s), part of it beside other runs, and its spec stage
+       (3276 s) set the end; the specification's 30-minute aim is not met. ``runs/cpu.txt`` is from
+       an earlier design and was not measured again.
      - ``runs/cpu.txt``, ``runs/ci.txt``
    * - R11
      - Corner closure and layout in one session.

@@ -22,8 +22,9 @@ are plain ngspice decks that include the top level `netlist/gunradar_mixer.spice
 
 ## Results
 
-The figures below are from the whole sign-off run of CI on a clean clone (`runs/ci.txt`), with
-the trim at code 4, and the datasheet (`doc/datasheet.rst`) holds the same run's tables. The
+The figures below are from an earlier whole sign-off run of CI on a clean clone (`runs/ci.txt`,
+at 1a0618b), with the trim at code 4, and the datasheet (`doc/datasheet.rst`) holds that run's
+tables; neither was generated again from the latest clean-clone run. The
 core (`mixer_core`) is drawn and simulated from its C-only extraction, while the input network,
 bias and LO buffer are schematic. signoff's own table calls every such figure "on the
 schematic" because three blocks are, but each run's deck holds the core as extracted by Magic.
