@@ -23,8 +23,8 @@ are plain ngspice decks that include the top level `netlist/gunradar_mixer.spice
 ## Results
 
 The figures below are from an earlier whole sign-off run of CI on a clean clone (`runs/ci.txt`),
-with the trim at code 4, and the datasheet (`doc/datasheet.rst`) holds the tables of the run at 1a0618b
-tables; neither was generated again from the latest clean-clone run. The
+with the trim at code 4, and the datasheet (`doc/datasheet.rst`) holds the tables of the run at
+1a0618b; neither was generated again from the latest clean-clone run. The
 core (`mixer_core`) is drawn and simulated from its C-only extraction, while the input network,
 bias and LO buffer are schematic. signoff's own table calls every such figure "on the
 schematic" because three blocks are, but each run's deck holds the core as extracted by Magic.
