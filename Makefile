@@ -84,6 +84,11 @@ runs/loops.txt: build/gds/mixer_core.gds
 	{ echo "# signoff sim runs/loops.toml bias_loop drop_loop_gain startup --corner $(CORNERS) (extracted core)"; \
 	  signoff sim runs/loops.toml bias_loop drop_loop_gain startup --corner $(CORNERS); } > $@
 
+# supply stepped from 1.62 to 1.98 V and back with the LO running, extracted core
+runs/supply_step.txt: build/gds/mixer_core.gds
+	{ echo "# signoff sim runs/loops.toml supply_step --corner tt,ss_cold (extracted core)"; \
+	  signoff sim runs/loops.toml supply_step --corner tt,ss_cold; } > $@
+
 runs/flatness.txt:
 	{ echo "# signoff sim $(RECORD) flatness_pins"; signoff sim $(RECORD) flatness_pins; } > $@
 
