@@ -468,6 +468,28 @@ design before the load-drop loop moved onto the core's IF outputs), so the noise
 stretch row (14 dB) is missed at ff_hot. Being a stretch row, it gates nothing and is printed
 as missed.
 
+IIP3 depends on the tones' side (open)
+--------------------------------------
+
+With the load-drop loop on the IF outputs, IIP3 at tt (extracted core, -25 dBm a tone) reads
++4.9 dBm for tones at LO + 20 and 30 MHz, +3.03 dBm below the LO and +3.69 dBm at LO + 5 and
+7.5 MHz.
+
+Cause: the tones' second-order beat rides on the IF common mode, and the loop, crossing over at
+5 to 9 MHz, writes it onto vbp, so the quad current follows the envelope. With the amplifier
+output held by 1 F at its operating point, a copy of the design read +3.69 dBm above and +3.68 dBm
+below the LO.
+
+Fix: none in these netlists yet. A loop that is fast only at power-up was tried in four forms.
+A 9 pF capacitor joined after a start-up timer with a follower keeping it at the output's
+voltage, a tail switched from fast to slow, and one small tail with the 9 pF joined later each
+failed the power-up row, by the step at the join, by a 2.1 % offset between the two tails at
+ff_hot, or by never settling. Amplifier cells of equal current density that leave through a gate
+after the timer brought the sides within 0.08 dB at tt, 0.15 dB at ss_cold and 0.36 dB at ff_hot
+(``signoff sim runs/side.toml``, extracted core, on forms of that amplifier) and powered up in
+542 to 849 ns at tt, ss_hot and ff_hot, but its power-up at ss_cold and ff_cold was not shown,
+so it is not in these netlists. The item is in ``signoff/pending`` (design_review_V18).
+
 Frozen operating point
 ----------------------
 
