@@ -280,13 +280,15 @@ It is the module gunradar_mixer in model/gunradar_mixer.sv, with these ports:
      - output
      - IF output voltages (V)
 
-Its parameters are fitted at one corner and one trim code. The command bench ``model`` fits
+Its parameters are fitted at one corner, at trim codes 0 and 4. The command bench ``model`` fits
 them from block runs at each corner of the sign-off run and writes them, one ``NAME = value``
 line each, to ``model_params.txt`` in its run folder. A testbench that simulates a given
 corner overrides the module's parameters with that corner's set (``iverilog -g2012
 -Ptop.NAME=value``, as meas/model_sim.py does), and the time step DT (25 ps by default) can be
-raised to 50 ps for long records. The trim input must carry the fitted code, and any other
-code drives both outputs to NaN with an error message. For example:
+raised to 50 ps for long records. Trim codes 0 (aux off) and 4 (the chosen code) are fitted.
+Another code prints a warning and scales each transconductor term with the code between the two
+fitted sets (beyond code 4 by extrapolation), so its figures are not fitted. An X or Z on the
+trim or LO pins drives both outputs to NaN with an error message. For example:
 
 .. code-block:: systemverilog
 

@@ -443,8 +443,8 @@ the others from the schematic.
        code but the fitted one, code 0 included, gave NaN.
      - serious for the LO, medium for the trim
      - The model treats the LO as stopped after 1.5 periods without an edge and holds the quad
-       in a state fitted from an LO-held block run; codes 0 and 4 are fitted, and NaN is left
-       for other codes and for X and Z.
+       in a state fitted from an LO-held block run; codes 0 and 4 are fitted, another code is
+       scaled between them with a warning, and NaN is left for X and Z.
      - ``tests/test_model.py`` (lo_held_converts_nothing, held_state_routes_each_side,
        lo_restart_resumes_conversion, unknown_lo_level_gives_nan_until_driven,
        gain_follows_the_trim_code, unknown_trim_code_gives_nan_and_the_known_codes_return);

@@ -107,9 +107,10 @@ adds its own third- and fifth-order terms and commutes both sides with a switchi
 locked to the LO edges. After 1.5 LO periods without an edge the model treats the LO as
 stopped and holds the quad in the state that the LO pins' levels give, fitted from a run with
 the LO held, so a stopped LO converts nothing; the next edges restart the conversion. Each IF
-output is a first-order R-C to vdd. Trim codes 0 (aux off) and 4 (the chosen code) are fitted;
-another code, or an X or Z on the trim or LO pins, drives the outputs to NaN with an error
-message.
+output is a first-order R-C to vdd. Trim codes 0 (aux off) and 4 (the chosen code) are fitted.
+Another code prints a warning and scales each transconductor term with the code between the two
+fitted sets (beyond code 4 by extrapolation), so its figures are not fitted. An X or Z on the
+trim or LO pins drives both outputs to NaN with an error message.
 
 The command bench `model` (`meas/model_fit.py`, decks in `bench/model/`) fits every parameter
 at its corner from block runs of the four cells, with the core as its extraction:
