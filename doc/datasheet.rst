@@ -270,7 +270,7 @@ It is the module gunradar_mixer in model/gunradar_mixer.sv, with these ports:
    * - lo_p, lo_n
      - logic
      - input
-     - LO phases
+     - LO phases; the phase is taken from lo_p's rising edges, and lo_n must be its complement
    * - trim
      - logic [2:0]
      - input
@@ -288,7 +288,11 @@ corner overrides the module's parameters with that corner's set (``iverilog -g20
 raised to 50 ps for long records. Trim codes 0 (aux off) and 4 (the chosen code) are fitted.
 Another code prints a warning and scales each transconductor term with the code between the two
 fitted sets (beyond code 4 by extrapolation), so its figures are not fitted. An X or Z on the
-trim or LO pins drives both outputs to NaN with an error message. For example:
+trim or LO pins drives both outputs to NaN with an error message. lo_n equal to lo_p for longer
+than 41 ps (a tenth of the LO period), as a held, in-phase or miswired lo_n gives, does the same,
+until the two pins have been complementary for one LO period. With the LO stopped (no edge on
+lo_p for 1.5 periods, lo_n resting at its complement) the quad rests in the state of lo_p's
+level and converts nothing. For example:
 
 .. code-block:: systemverilog
 

@@ -8,7 +8,8 @@ committed. A second review of the architecture added cases C1 and C2, and a revi
 cut of the netlists, benches and measurement code added V1 to V7, and a review of the drawn and
 extracted core added V8 to V12, and a review of the repaired core and its bias loop added V13 to
 V17. A review of the model's plan added M1 to M5, and a review of the model, the sensing loop
-and the records added V18 to V26, of which V18, V19, V22, V23 and V26 are still open. Figures marked extracted come from the sign-off run or a recorded run with the drawn core,
+and the records added V18 to V26, of which V18, V19, V22, V23 and V26 are still open, and V27
+concerns the model's LO pins. Figures marked extracted come from the sign-off run or a recorded run with the drawn core,
 the others from the schematic.
 
 .. list-table::
@@ -461,3 +462,9 @@ the others from the schematic.
        ``runs/attempts/supply_step_attempt2_gate_bias.txt``,
        ``runs/attempts/supply_step_attempt3_bias_decoupling.txt``, ``signoff/pending``
        (supply_step_peak_drop)
+   * - V27
+     - The model read lo_p alone, so a held, in-phase or floating lo_n still converted fully.
+     - serious
+     - lo_n is checked: X, Z, or lo_n equal to lo_p past 41 ps, gives NaN and an error.
+     - ``tests/test_model.py`` (lo_pin_fault_gives_nan_and_an_error,
+       complementary_lo_keeps_the_gain)

@@ -26,6 +26,9 @@ QUAD_PARAMETERS = [
 
 INTEGER_PARAMETERS = {"TRIM_FIT", "TRIM", "OUT_EVERY"}
 
+# tb_pins's LO pin modes, given as words
+STRING_PARAMETERS = {"LO_N", "LO_P"}
+
 PIN_COLUMNS = ("vif", "vrf", "vsrc", "vcm")
 QUAD_COLUMNS = ("vif", "iinj")
 
@@ -39,6 +42,10 @@ class SimulationError(MeasurementError):
 
 
 def _literal(name, value):
+    if name in STRING_PARAMETERS:
+        if not isinstance(value, str) or not value.isidentifier():
+            raise SimulationError(None, f"{name} = {value!r} is not a word")
+        return f'"{value}"'
     if name in INTEGER_PARAMETERS:
         if isinstance(value, bool) or int(value) != value:
             raise SimulationError(None, f"{name} = {value!r} is not an integer")

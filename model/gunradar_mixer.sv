@@ -70,8 +70,10 @@ endmodule
 // Quad side and IF network, stepped every DT. We shape the two signal
 // currents, add the bias and commute them onto the IF outputs with switching
 // functions locked to the rising edges of lo_p. Once the LO stops, the quad
-// rests in the state of the level that lo_p holds. Each IF output is a
-// first-order R-C to VDD, advanced exactly for a current held over one step.
+// rests in the state of the level that lo_p holds. lo_n must be the
+// complement of lo_p; where it is not, or either pin is X or Z, both outputs
+// are NaN. Each IF output is a first-order R-C to VDD, advanced exactly for a
+// current held over one step.
 module gunradar_mixer_quad #(
   parameter real DT = 25e-12,
   parameter real VDD = 1.8,
@@ -108,14 +110,75 @@ module gunradar_mixer_quad #(
   // The LO counts as stopped once 1.5 of its periods pass without an edge.
   localparam real STOPPED = 1.5;
 
+  // lo_n may lag or lead lo_p by a tenth of the 2.45 GHz LO period, and an LO
+  // fault ends once the pins have been complementary for one LO period.
+  localparam real T_LO = 1.0 / 2.45e9;
+  localparam real SKEW = 0.1 * T_LO;
+
   // The IF network's step factors assume that every delay of DT is exact, so
   // a step that the 1 fs precision would round is refused.
   initial
     if (OFF_GRID > 1e-6 || OFF_GRID < -1e-6)
       $fatal(1, "model step %g s is not a whole number of femtoseconds", DT);
 
+  // LO check
+  // The quad's pairs switch on the difference of lo_p and lo_n, so a held,
+  // in-phase or floating lo_n leaves a circuit that converts little or
+  // nothing. An X or Z on either pin, or lo_n equal to lo_p for longer than
+  // SKEW, is an LO fault: both outputs go to NaN and one error is printed for
+  // it. The fault ends once the pins have been complementary for T_LO. A
+  // timer runs only while the pins are equal or a fault stands, and a change
+  // of either pin restarts it, so a short skew at each edge is no fault and a
+  // clean LO costs one wake-up an edge.
+  logic lo_fault = 1'b0;
+  logic timed_out;
+  logic [1:0] lo_was;
+
+  task automatic report(input string cause);
+    if (!lo_fault)
+      $error("%s, IF outputs forced to NaN", cause);
+    lo_fault = 1'b1;
+  endtask
+
+  initial
+    forever begin
+      if ((lo_p ^ lo_n) === 1'b1 && !lo_fault)
+        @(lo_p, lo_n);
+      // Icarus 13 gives 1 for $isunknown of any expression, so each pin is
+      // tested on its own.
+      else if ($isunknown(lo_p) || $isunknown(lo_n)) begin
+        if ($isunknown(lo_p) && $isunknown(lo_n))
+          report($sformatf("LO pins lo_p and lo_n are %b and %b", lo_p, lo_n));
+        else if ($isunknown(lo_p))
+          report($sformatf("LO pin lo_p is %b", lo_p));
+        else
+          report($sformatf("LO pin lo_n is %b", lo_n));
+        @(lo_p, lo_n);
+      end else begin
+        lo_was = {lo_p, lo_n};
+        timed_out = 1'b0;
+        fork
+          begin
+            #(lo_p == lo_n ? SKEW : T_LO);
+            timed_out = 1'b1;
+          end
+          @(lo_p, lo_n);
+        join_any
+        disable fork;
+        if (timed_out && {lo_p, lo_n} === lo_was) begin
+          if (lo_p == lo_n)
+            report($sformatf("lo_n has not been the complement of lo_p for %0.1f ps (both %b)",
+                             SKEW * 1e12, lo_p));
+          else
+            lo_fault = 1'b0;
+          @(lo_p, lo_n);
+        end
+      end
+    end
+
   // LO edges
-  // lo_n is not used, the phase comes from the rising edges of lo_p alone.
+  // The phase comes from the rising edges of lo_p, whose complement lo_n is
+  // checked above.
   real edge_latest = 0.0;
   real edge_before;
   real edge_any = 0.0;
@@ -165,7 +228,6 @@ module gunradar_mixer_quad #(
   real  j_p, j_n;
   real  swing, m_p, m_n;
   real  side_p, side_n;
-  logic lo_unknown;
 
   // Every real operation costs vvp a fixed overhead, so the step below loads
   // each value as few times as it can. Powers are in Horner form for the
@@ -178,30 +240,28 @@ module gunradar_mixer_quad #(
     j_n = held_n * (1.0 + held_n * held_n * (K3 + K5 * held_n * held_n));
 
     // switching functions, the LO's own while it runs, else the held state
-    // An unknown lo_p leaves the quad state unknown, so the outputs go to NaN
+    // An LO fault leaves the quad state unknown, so the outputs go to NaN
     // while the IF state keeps the mean of the two sides.
-    lo_unknown = 1'b0;
-    if (edge_count >= 2 && $realtime - edge_any < STOPPED * period) begin
+    if (lo_fault) begin
+      m_p = 0.0;
+      m_n = 0.0;
+    end else if (edge_count >= 2 && $realtime - edge_any < STOPPED * period) begin
       swing = 2.0 * G_SW * $cos(phase_rate * ($realtime - edge_latest) + PHI_SW);
       m_p = EPS_P + swing;
       m_n = EPS_N + swing;
     end else if (lo_p === 1'b1) begin
       m_p = HELD_HIGH_P;
       m_n = HELD_HIGH_N;
-    end else if (lo_p === 1'b0) begin
+    end else begin
       m_p = HELD_LOW_P;
       m_n = HELD_LOW_N;
-    end else begin
-      m_p = 0.0;
-      m_n = 0.0;
-      lo_unknown = 1'b1;
     end
 
     // commutation and IF network, showing the present state before advancing it
     side_p = (I_Q_P + j_p < 0.0) ? 0.0 : I_Q_P + j_p;
     side_n = (I_Q_N + j_n < 0.0) ? 0.0 : I_Q_N + j_n;
-    if_p = lo_unknown ? NAN : VDD - x_p;
-    if_n = lo_unknown ? NAN : VDD - x_n;
+    if_p = lo_fault ? NAN : VDD - x_p;
+    if_n = lo_fault ? NAN : VDD - x_n;
     x_p = A_P * x_p + (1.0 - A_P) * R_IF_P * (side_p * (1.0 + m_p) + side_n * (1.0 - m_n)) / 2.0;
     x_n = A_N * x_n + (1.0 - A_N) * R_IF_N * (side_p * (1.0 - m_p) + side_n * (1.0 + m_n)) / 2.0;
 

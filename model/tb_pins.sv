@@ -52,6 +52,15 @@ module tb_pins;
   parameter real    T_LO_STOP = 1.0;
   parameter real    T_LO_RESTART = 1.0;
 
+  // LO pins. lo_p carries the LO and lo_n its complement, delayed by
+  // LO_N_DELAY. From T_LO_FAULT on, LO_N = "high", "low", "in_phase", "x" or
+  // "z" sets lo_n to a miswired, stuck or floating level, and LO_P = "x" puts
+  // lo_p at X.
+  parameter string  LO_N = "complement";
+  parameter string  LO_P = "running";
+  parameter real    LO_N_DELAY = 0.0;
+  parameter real    T_LO_FAULT = 1.0;
+
   // RF tones, source EMF in differential peak volts, phase in degrees, and
   // the magnitude of the pin voltage over the source EMF (H_IN)
   parameter real    F1 = 2.47e9;
@@ -80,8 +89,12 @@ module tb_pins;
   real        rf_p = 0.0;
   real        rf_n = 0.0;
   real        vsrc = 0.0;
+  logic       lo = 1'b0;
   logic       lo_p = 1'b0;
   logic       lo_n = 1'b1;
+  logic       lo_fault = 1'b0;
+  string      lo_n_mode = LO_N;
+  string      lo_p_mode = LO_P;
   logic [2:0] trim = TRIM;
   real        if_p, if_n;
 
@@ -114,13 +127,50 @@ module tb_pins;
         continue;
       end
       #(rise - $realtime);
-      lo_p = 1'b1;
-      lo_n = 1'b0;
+      lo = 1'b1;
+      drive_lo();
       if (fall > T_LO_STOP && fall < T_LO_RESTART) continue;
       #(fall - $realtime);
-      lo_p = 1'b0;
-      lo_n = 1'b1;
+      lo = 1'b0;
+      drive_lo();
     end
+  end
+
+  initial
+    if (T_LO_FAULT < T_STOP) begin
+      #(T_LO_FAULT);
+      lo_fault = 1'b1;
+      drive_lo();
+    end
+
+  // Both pins are set in the process that moves the LO, so a model step at
+  // the time of an edge sees them as it would see an LO driven directly. A
+  // delayed complement is a transport delay, so no edge is lost.
+  task automatic drive_lo;
+    lo_p = (lo_fault && lo_p_mode == "x") ? 1'bx : lo;
+    if (!lo_fault || lo_n_mode == "complement") begin
+      if (LO_N_DELAY > 0.0)
+        lo_n <= #(LO_N_DELAY) ~lo;
+      else
+        lo_n = ~lo;
+    end else if (lo_n_mode == "high")
+      lo_n = 1'b1;
+    else if (lo_n_mode == "low")
+      lo_n = 1'b0;
+    else if (lo_n_mode == "in_phase")
+      lo_n = lo;
+    else if (lo_n_mode == "x")
+      lo_n = 1'bx;
+    else if (lo_n_mode == "z")
+      lo_n = 1'bz;
+  endtask
+
+  initial begin
+    if (lo_n_mode != "complement" && lo_n_mode != "high" && lo_n_mode != "low"
+        && lo_n_mode != "in_phase" && lo_n_mode != "x" && lo_n_mode != "z")
+      $fatal(1, "LO_N = %s is none of complement, high, low, in_phase, x, z", LO_N);
+    if (lo_p_mode != "running" && lo_p_mode != "x")
+      $fatal(1, "LO_P = %s is neither running nor x", LO_P);
   end
 
   localparam real OMEGA1 = 2.0 * PI * F1;

@@ -370,6 +370,82 @@ def test_unknown_lo_level_gives_nan_until_driven(tmp_path):
     assert math.isfinite(float(values["held"])) and math.isfinite(float(values["running"]))
 
 
+
+# LO pins. The transistors need lo_n to be lo_p's complement: at tt with the extracted core, lo_n
+# held at vdd left 7.2 dB of conversion gain and lo_n in phase with lo_p -24.7 dB, against 14.3 dB
+# with a complementary LO. A sensor chip's simulation must therefore not convert normally with a
+# miswired, stuck or floating lo_n. Each fault below starts at 20 ns with a 2.47 GHz tone of
+# 0.01 V on each pin and must leave both outputs NaN, with one error message naming the pin, from
+# one LO period and the skew allowance after it to the end of the record.
+LO_STIMULUS = {"F1": F_LO + 20e6, "A1": 0.02, "A2": 0.0, "H_IN": 1.0, "T_STOP": 150e-9}
+LO_FAULT_AT = 20e-9
+LO_SKEW = 0.1 / F_LO
+
+
+def run_lo(folder, **lo):
+    """tb_pins under an LO condition: its rows as an array, and the error lines of its log."""
+    try:
+        model_sim.run_pins(NOMINAL, folder, **{**LO_STIMULUS, **lo})
+        errors = []
+    except SimulationError as error:
+        errors = [line for line in error.log.splitlines() if line.startswith(("ERROR", "FATAL"))]
+    rows = np.genfromtxt(folder / "tb_pins.dat", names=True)
+    return rows, errors
+
+
+def gain_from_the_pins(rows, start, window):
+    """IF tone at 20 MHz over the pins' tone, from a dump's rows."""
+    first = int(round(start / NOMINAL["DT"]))
+    count = int(round(window / NOMINAL["DT"]))
+    time = rows["time"][first:first + count]
+
+    def amplitude(column, frequency):
+        values = rows[column][first:first + count]
+        return 2.0 * abs(np.mean(values * np.exp(-2j * math.pi * frequency * time)))
+
+    return amplitude("vif", 20e6) / amplitude("vrf", F_LO + 20e6)
+
+
+FAULT = {"T_LO_FAULT": LO_FAULT_AT}
+APART = "lo_n has not been the complement of lo_p"
+
+
+@pytest.mark.parametrize(
+    "lo, cause",
+    [
+        ({**FAULT, "LO_N": "high"}, APART),
+        ({**FAULT, "LO_N": "low"}, APART),
+        ({**FAULT, "LO_N": "in_phase"}, APART),
+        ({**FAULT, "LO_N": "x"}, "LO pin lo_n is x"),
+        ({**FAULT, "LO_N": "z"}, "LO pin lo_n is z"),
+        ({**FAULT, "LO_P": "x"}, "LO pin lo_p is x"),
+        ({**FAULT, "LO_P": "x", "LO_N": "high"}, "LO pin lo_p is x"),
+        # lo_n late on lo_p by more than the skew allowance, from the start
+        ({"T_LO_FAULT": 0.0, "LO_N_DELAY": 2.5 * LO_SKEW}, APART),
+        # the LO rests with lo_p high after a stop at 150 ns, and lo_n goes high too at 160 ns
+        ({"T_LO_STOP": 150e-9, "T_LO_FAULT": 160e-9, "LO_N": "high", "T_STOP": 250e-9}, APART),
+    ],
+    ids=["lo_n_high", "lo_n_low", "lo_n_in_phase", "lo_n_x", "lo_n_z", "lo_p_x", "lo_p_x_lo_n_high",
+         "lo_n_late", "stopped_both_high"],
+)
+def test_lo_pin_fault_gives_nan_and_an_error(tmp_path, lo, cause):
+    rows, errors = run_lo(tmp_path, **lo)
+    before = rows["vif"][rows["time"] < lo["T_LO_FAULT"]]
+    after = rows["vif"][rows["time"] >= lo["T_LO_FAULT"] + 1.0 / F_LO + LO_SKEW]
+    assert np.all(np.isfinite(before))
+    assert len(after) > 0 and np.all(np.isnan(after))
+    assert len(errors) == 1 and cause in errors[0] and "NaN" in errors[0]
+
+
+# The complementary LO keeps the fitted gain, also with lo_n a little late on lo_p.
+@pytest.mark.parametrize("delay", [0.0, 0.5 * LO_SKEW], ids=["aligned", "skewed"])
+def test_complementary_lo_keeps_the_gain(tmp_path, delay):
+    rows, errors = run_lo(tmp_path, LO_N_DELAY=delay)
+    assert errors == [] and np.all(np.isfinite(rows["vif"]))
+    expected = NOMINAL["H_G_P"] * NOMINAL["G1_P"] * NOMINAL["G_SW"] * single_ended(NOMINAL, 20e6)
+    assert abs(db(gain_from_the_pins(rows, 100e-9, 50e-9) / expected)) < 0.05
+
+
 # trim
 # Code 0 has its own fitted transconductor terms, and a code that was not fitted takes each term
 # in proportion to its aux current, code / TRIM_FIT of the way from code 0 to the fitted code.

@@ -104,13 +104,17 @@ has a pins-to-gates transfer with the first-order high-pass of its coupling capa
 bias resistor, and a transconductor i = g1 (v + a2 v^2 + a3 v^3) held to the gate range it was
 fitted over, so a common mode or a DC level on the pins reaches neither output. The quad side
 adds its own third- and fifth-order terms and commutes both sides with a switching function
-locked to the LO edges. After 1.5 LO periods without an edge the model treats the LO as
-stopped and holds the quad in the state that the LO pins' levels give, fitted from a run with
-the LO held, so a stopped LO converts nothing; the next edges restart the conversion. Each IF
-output is a first-order R-C to vdd. Trim codes 0 (aux off) and 4 (the chosen code) are fitted.
-Another code prints a warning and scales each transconductor term with the code between the two
-fitted sets (beyond code 4 by extrapolation), so its figures are not fitted. An X or Z on the
-trim or LO pins drives both outputs to NaN with an error message.
+locked to the rising edges of lo_p. lo_n must be the complement of lo_p: lo_n equal to lo_p for
+longer than 41 ps (a tenth of the LO period), as a held, in-phase or miswired lo_n gives, or an X
+or Z on either LO pin, drives both outputs to NaN with one error message, until the two pins
+have been known and complementary for one LO period. After 1.5 LO periods without an edge on
+lo_p the model treats the LO as stopped and holds the quad in the state that lo_p's level gives
+(lo_n resting at its complement), fitted from a run with the LO held, so a stopped LO converts
+nothing; the next edges restart the conversion. Each IF output is a first-order R-C to vdd.
+Trim codes 0 (aux off) and 4 (the chosen code) are fitted. Another code prints a warning and
+scales each transconductor term with the code between the two fitted sets (beyond code 4 by
+extrapolation), so its figures are not fitted. An X or Z on the trim pins drives both outputs to
+NaN with an error message.
 
 The command bench `model` (`meas/model_fit.py`, decks in `bench/model/`) fits every parameter
 at its corner from block runs of the four cells, with the core as its extraction:
