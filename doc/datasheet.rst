@@ -290,9 +290,9 @@ Another code prints a warning and scales each transconductor term with the code 
 fitted sets (beyond code 4 by extrapolation), so its figures are not fitted. An X or Z on the
 trim or LO pins drives both outputs to NaN with an error message. lo_n equal to lo_p for longer
 than 41 ps (a tenth of the LO period), as a held, in-phase or miswired lo_n gives, does the same,
-until the two pins have been complementary for one LO period. With the LO stopped (no edge on
-lo_p for 1.5 periods, lo_n resting at its complement) the quad rests in the state of lo_p's
-level and converts nothing. For example:
+until one LO period has passed with both pins known and never equal for longer than 41 ps.
+With the LO stopped (no edge on lo_p for 1.5 periods, lo_n resting at its complement) the quad
+rests in the state of lo_p's level and converts nothing. For example:
 
 .. code-block:: systemverilog
 

@@ -283,6 +283,22 @@ compresses smoothly (model P1dB -9.6 dBm against -7.9 dBm for the transistors' o
 runs/model_level_transistors.txt), and tests/test_model.py checks that a drive far past the
 turn gives a bounded IF tone.
 
+Model LO fault that never ended while the LO ran
+------------------------------------------------
+
+The model's first check of lo_n set the LO fault as it should, but cleared it only after the
+pins had held one state for a whole LO period. A running LO changes both pins every half
+period, so after a fault the outputs stayed NaN until the LO stopped, though the README and
+the datasheet say that conversion returns one LO period after the pins are right again.
+
+Cause: the recovery timer restarted at every pin change, as the skew timer must, instead of
+counting from the end of the last fault.
+
+Fix: the model keeps the time at which the pins were last seen known and not equal past the
+skew allowance, and ends the fault one LO period after it. tests/test_model.py mends lo_n high,
+lo_n at X and lo_p at X at 40 ns and checks finite outputs after one period and the fitted gain
+over 100 to 150 ns.
+
 Fit decks that lost their numbers
 ---------------------------------
 

@@ -467,4 +467,4 @@ the others from the schematic.
      - serious
      - lo_n is checked: X, Z, or lo_n equal to lo_p past 41 ps, gives NaN and an error.
      - ``tests/test_model.py`` (lo_pin_fault_gives_nan_and_an_error,
-       complementary_lo_keeps_the_gain)
+       lo_pin_fault_ends_when_the_pins_are_mended, complementary_lo_keeps_the_gain)

@@ -111,7 +111,7 @@ module gunradar_mixer_quad #(
   localparam real STOPPED = 1.5;
 
   // lo_n may lag or lead lo_p by a tenth of the 2.45 GHz LO period, and an LO
-  // fault ends once the pins have been complementary for one LO period.
+  // fault ends one LO period after the pins are right again.
   localparam real T_LO = 1.0 / 2.45e9;
   localparam real SKEW = 0.1 * T_LO;
 
@@ -126,13 +126,11 @@ module gunradar_mixer_quad #(
   // in-phase or floating lo_n leaves a circuit that converts little or
   // nothing. An X or Z on either pin, or lo_n equal to lo_p for longer than
   // SKEW, is an LO fault: both outputs go to NaN and one error is printed for
-  // it. The fault ends once the pins have been complementary for T_LO. A
-  // timer runs only while the pins are equal or a fault stands, and a change
-  // of either pin restarts it, so a short skew at each edge is no fault and a
-  // clean LO costs one wake-up an edge.
+  // it. The fault ends once T_LO has passed with the pins known and never
+  // equal for longer than SKEW. A clean LO costs one wake-up a pin change.
   logic lo_fault = 1'b0;
+  realtime lo_good_from = 0.0;
   logic timed_out;
-  logic [1:0] lo_was;
 
   task automatic report(input string cause);
     if (!lo_fault)
@@ -140,13 +138,24 @@ module gunradar_mixer_quad #(
     lo_fault = 1'b1;
   endtask
 
+  // waits for a change of either pin, or for the delay d if that comes first
+  task automatic wait_pins_or(input realtime d);
+    timed_out = 1'b0;
+    fork
+      begin
+        #(d);
+        timed_out = 1'b1;
+      end
+      @(lo_p, lo_n);
+    join_any
+    disable fork;
+  endtask
+
   initial
     forever begin
-      if ((lo_p ^ lo_n) === 1'b1 && !lo_fault)
-        @(lo_p, lo_n);
       // Icarus 13 gives 1 for $isunknown of any expression, so each pin is
       // tested on its own.
-      else if ($isunknown(lo_p) || $isunknown(lo_n)) begin
+      if ($isunknown(lo_p) || $isunknown(lo_n)) begin
         if ($isunknown(lo_p) && $isunknown(lo_n))
           report($sformatf("LO pins lo_p and lo_n are %b and %b", lo_p, lo_n));
         else if ($isunknown(lo_p))
@@ -154,26 +163,23 @@ module gunradar_mixer_quad #(
         else
           report($sformatf("LO pin lo_n is %b", lo_n));
         @(lo_p, lo_n);
-      end else begin
-        lo_was = {lo_p, lo_n};
-        timed_out = 1'b0;
-        fork
-          begin
-            #(lo_p == lo_n ? SKEW : T_LO);
-            timed_out = 1'b1;
-          end
+        lo_good_from = $realtime;
+      end else if (lo_p == lo_n) begin
+        wait_pins_or(SKEW);
+        if (timed_out) begin
+          report($sformatf("lo_n has not been the complement of lo_p for %0.1f ps (both %b)",
+                           SKEW * 1e12, lo_p));
           @(lo_p, lo_n);
-        join_any
-        disable fork;
-        if (timed_out && {lo_p, lo_n} === lo_was) begin
-          if (lo_p == lo_n)
-            report($sformatf("lo_n has not been the complement of lo_p for %0.1f ps (both %b)",
-                             SKEW * 1e12, lo_p));
-          else
-            lo_fault = 1'b0;
-          @(lo_p, lo_n);
+          lo_good_from = $realtime;
         end
-      end
+      end else if (lo_fault) begin
+        // a short equal spell at an edge may end past the deadline
+        if ($realtime - lo_good_from < T_LO)
+          wait_pins_or(lo_good_from + T_LO - $realtime);
+        if ($realtime - lo_good_from >= T_LO || timed_out)
+          lo_fault = 1'b0;
+      end else
+        @(lo_p, lo_n);
     end
 
   // LO edges

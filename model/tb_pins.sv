@@ -53,13 +53,14 @@ module tb_pins;
   parameter real    T_LO_RESTART = 1.0;
 
   // LO pins. lo_p carries the LO and lo_n its complement, delayed by
-  // LO_N_DELAY. From T_LO_FAULT on, LO_N = "high", "low", "in_phase", "x" or
-  // "z" sets lo_n to a miswired, stuck or floating level, and LO_P = "x" puts
-  // lo_p at X.
+  // LO_N_DELAY. From T_LO_FAULT to T_LO_MEND, LO_N = "high", "low",
+  // "in_phase", "x" or "z" sets lo_n to a miswired, stuck or floating level,
+  // and LO_P = "x" puts lo_p at X.
   parameter string  LO_N = "complement";
   parameter string  LO_P = "running";
   parameter real    LO_N_DELAY = 0.0;
   parameter real    T_LO_FAULT = 1.0;
+  parameter real    T_LO_MEND = 1.0;
 
   // RF tones, source EMF in differential peak volts, phase in degrees, and
   // the magnitude of the pin voltage over the source EMF (H_IN)
@@ -141,6 +142,11 @@ module tb_pins;
       #(T_LO_FAULT);
       lo_fault = 1'b1;
       drive_lo();
+      if (T_LO_MEND < T_STOP) begin
+        #(T_LO_MEND - $realtime);
+        lo_fault = 1'b0;
+        drive_lo();
+      end
     end
 
   // Both pins are set in the process that moves the LO, so a model step at

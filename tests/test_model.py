@@ -437,6 +437,23 @@ def test_lo_pin_fault_gives_nan_and_an_error(tmp_path, lo, cause):
     assert len(errors) == 1 and cause in errors[0] and "NaN" in errors[0]
 
 
+# Once a fault on the LO pins ends and the LO runs on, complementary again, the model converts
+# again: after one LO period and the skew allowance the outputs are finite, and the gain over the
+# last 50 ns is the fitted one, as with a clean LO.
+@pytest.mark.parametrize("lo", [{"LO_N": "high"}, {"LO_N": "x"}, {"LO_P": "x"}],
+                         ids=["lo_n_high", "lo_n_x", "lo_p_x"])
+def test_lo_pin_fault_ends_when_the_pins_are_mended(tmp_path, lo):
+    mend = 40e-9
+    rows, errors = run_lo(tmp_path, **FAULT, T_LO_MEND=mend, **lo)
+    assert len(errors) == 1
+    during = rows["vif"][(rows["time"] >= LO_FAULT_AT + 1.0 / F_LO + LO_SKEW) & (rows["time"] < mend)]
+    after = rows["vif"][rows["time"] >= mend + 1.0 / F_LO + LO_SKEW]
+    assert len(during) > 0 and np.all(np.isnan(during))
+    assert len(after) > 0 and np.all(np.isfinite(after))
+    expected = NOMINAL["H_G_P"] * NOMINAL["G1_P"] * NOMINAL["G_SW"] * single_ended(NOMINAL, 20e6)
+    assert abs(db(gain_from_the_pins(rows, 100e-9, 50e-9) / expected)) < 0.05
+
+
 # The complementary LO keeps the fitted gain, also with lo_n a little late on lo_p.
 @pytest.mark.parametrize("delay", [0.0, 0.5 * LO_SKEW], ids=["aligned", "skewed"])
 def test_complementary_lo_keeps_the_gain(tmp_path, delay):

@@ -106,11 +106,11 @@ fitted over, so a common mode or a DC level on the pins reaches neither output. 
 adds its own third- and fifth-order terms and commutes both sides with a switching function
 locked to the rising edges of lo_p. lo_n must be the complement of lo_p: lo_n equal to lo_p for
 longer than 41 ps (a tenth of the LO period), as a held, in-phase or miswired lo_n gives, or an X
-or Z on either LO pin, drives both outputs to NaN with one error message, until the two pins
-have been known and complementary for one LO period. After 1.5 LO periods without an edge on
-lo_p the model treats the LO as stopped and holds the quad in the state that lo_p's level gives
-(lo_n resting at its complement), fitted from a run with the LO held, so a stopped LO converts
-nothing; the next edges restart the conversion. Each IF output is a first-order R-C to vdd.
+or Z on either LO pin, drives both outputs to NaN with one error message, until one LO period
+has passed with both pins known and never equal for longer than 41 ps. After 1.5 LO periods
+without an edge on lo_p the model treats the LO as stopped and holds the quad in the state that
+lo_p's level gives (lo_n resting at its complement), fitted from a run with the LO held, so a
+stopped LO converts nothing; the next edges restart the conversion. Each IF output is a first-order R-C to vdd.
 Trim codes 0 (aux off) and 4 (the chosen code) are fitted. Another code prints a warning and
 scales each transconductor term with the code between the two fitted sets (beyond code 4 by
 extrapolation), so its figures are not fitted. An X or Z on the trim pins drives both outputs to
